@@ -1,15 +1,17 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+JOBS ?= 8
 
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
-NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tqp_core.spice
 
-.PHONY: all netlists test unit signoff tables clean
+.PHONY: all netlists layout layout-png test unit signoff tables crossings mismatch accuracy clean
 
-all: netlists
+all: netlists layout
 	$(SIGNOFF) sim signoff/tubquadphase.toml phases --corner tt
 
 netlists: $(NETLISTS)
@@ -22,12 +24,29 @@ build/netlist/%.spice: cells/%.sch
 	  -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit $*"; rm -f $@; exit 1; }
 
+# the drawn core's schematic, which LVS compares with its layout
+build/netlist/tqp_core.spice: spice/tqp_core.spice build/netlist/tqp_refbuf.spice build/netlist/tqp_ringstage.spice build/netlist/tqp_retime.spice
+	cat $^ >$@
+
+layout: build/layout/tqp_core.gds
+
+# Magic reads stdin after a failed script, so it gets none, and only a written GDS counts
+build/layout/tqp_core.gds: layout/tqp_core.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	-magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >$(@D)/tqp_core.log 2>&1
+	@test -s $@ || { grep -i error $(@D)/tqp_core.log; echo "$@ was not written"; exit 1; }
+
+layout-png: build/layout/tqp_core.gds
+	klayout -zz -r layout/tqp_core_png.py -rd gds=$< -rd png=doc/tqp_core.png \
+	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 test: netlists unit signoff
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
@@ -36,5 +55,15 @@ clean:
 	rm -rf build
 
 # delay-versus-code tables of the trim cell; rerun after the trim cell, the bias or the latch changes
-tables: netlists
+tables: netlists layout
 	python3 trim/make_tables.py
+
+# records outside CI
+crossings: netlists layout
+	python3 runs/crossings/crossings.py -j $(JOBS)
+
+mismatch: netlists layout
+	python3 runs/mismatch/mismatch.py -j $(JOBS)
+
+accuracy: netlists layout
+	python3 runs/mismatch/accuracy.py

@@ -54,16 +54,16 @@ xtailp19 tailp vbp vl vl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd
 xtailp20 tailp vbp vl vl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 * four trim cells
-* Ideal drain sources stand in for the trim cells' pull-downs. They hold 0.5 v
+* Each trim cell is lumped to its 43 um2 of gate on vbtrim. Ideal drain sources stand in for the trim cells' pull-downs. They hold 0.5 v
 * for the operating point and loop, and pulse 0 to 0.5 v for 150 ps in the transient.
 vtrimd1 trimd1 0 dc 0.5 pulse(0 0.5 0.2n 30p 30p 120p 5n)
-xtrim1 trimd1 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
+xtrim1 trimd1 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
 vtrimd2 trimd2 0 dc 0.5 pulse(0 0.5 1.45n 30p 30p 120p 5n)
-xtrim2 trimd2 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
+xtrim2 trimd2 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
 vtrimd3 trimd3 0 dc 0.5 pulse(0 0.5 2.7n 30p 30p 120p 5n)
-xtrim3 trimd3 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
+xtrim3 trimd3 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
 vtrimd4 trimd4 0 dc 0.5 pulse(0 0.5 3.95n 30p 30p 120p 5n)
-xtrim4 trimd4 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
+xtrim4 trimd4 vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
 
 * reading devices
 vreadn readn 0 0.9

@@ -54,21 +54,22 @@ def crossings(time, values, level, rising):
     return found
 
 
-def phase_check(rises, falls, start, periods, tolerance=0.2 * SPACING):
+def phase_check(rises, falls, start, periods, tolerance=0.2 * SPACING, phases=PHASES):
     """Whether the four phases come in order, one pulse each per period, from start on.
 
     rises and falls map each phase to its crossing instants.  Returns
     (in_order, spacings), spacings being the four adjacent intervals of the
-    first period in seconds (ph0 to ph1, ..., ph3 to the next ph0).
+    first period in seconds (ph0 to ph1, ..., ph3 to the next ph0).  phases
+    names the four in their order, for signals not called ph0 to ph3.
     """
-    first = [t for t in rises["ph0"] if t >= start]
+    first = [t for t in rises[phases[0]] if t >= start]
     if not first:
         return 0, None
     origin = first[0]
     end = origin + periods * PERIOD
 
     in_order = 1
-    for index, phase in enumerate(PHASES):
+    for index, phase in enumerate(phases):
         phase_rises = [t for t in rises[phase] if origin - tolerance <= t < end - tolerance]
         phase_falls = [t for t in falls[phase] if origin - tolerance <= t < end + PERIOD]
         for period in range(periods):
@@ -85,10 +86,10 @@ def phase_check(rises, falls, start, periods, tolerance=0.2 * SPACING):
 
     spacings = None
     edges = []
-    for index, phase in enumerate(PHASES):
+    for index, phase in enumerate(phases):
         near = [t for t in rises[phase] if abs(t - (origin + index * SPACING)) < tolerance]
         edges.append(near[0] if len(near) == 1 else None)
-    after = [t for t in rises["ph0"] if abs(t - (origin + PERIOD)) < tolerance]
+    after = [t for t in rises[phases[0]] if abs(t - (origin + PERIOD)) < tolerance]
     if None not in edges and len(after) == 1:
         edges.append(after[0])
         spacings = [edges[index + 1] - edges[index] for index in range(4)]
@@ -109,11 +110,11 @@ def duty(rises, falls, start, stop):
     return sum(widths) / len(widths) / PERIOD
 
 
-def phase_edges(path, supply):
-    """Rising and falling instants of ph0..ph3 from a wrdata file, at half supply."""
-    time, waves = read_wrdata(path, PHASES)
-    rises = {phase: crossings(time, waves[phase], supply / 2, rising=True) for phase in PHASES}
-    falls = {phase: crossings(time, waves[phase], supply / 2, rising=False) for phase in PHASES}
+def phase_edges(path, supply, phases=PHASES):
+    """Rising and falling instants of the phases (ph0..ph3 unless named) from a wrdata file, at half supply."""
+    time, waves = read_wrdata(path, phases)
+    rises = {phase: crossings(time, waves[phase], supply / 2, rising=True) for phase in phases}
+    falls = {phase: crossings(time, waves[phase], supply / 2, rising=False) for phase in phases}
     return time, rises, falls
 
 

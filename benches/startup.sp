@@ -53,12 +53,12 @@ xtailp18 tailp vbp vl vl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd
 xtailp19 tailp vbp vl vl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xtailp20 tailp vbp vl vl sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
-* four trim cells, drains held by an ideal source
+* four trim cells, each lumped to its 43 um2 of gate on vbtrim, drains held by an ideal source
 vtrimd trimd 0 0.5
-xtrim1 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
-xtrim2 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
-xtrim3 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
-xtrim4 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=65.5 nf=1 ad=18.995 as=18.995 pd=131.58 ps=131.58 nrd=0.0044 nrs=0.0044
+xtrim1 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
+xtrim2 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
+xtrim3 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
+xtrim4 trimd vbtrim 0 0 sky130_fd_pr__nfet_01v8 L=2 W=21.5 nf=1 ad=6.235 as=6.235 pd=43.58 ps=43.58 nrd=0.0135 nrs=0.0135
 
 * reading devices
 vreadn readn 0 0.9

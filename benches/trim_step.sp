@@ -41,6 +41,9 @@ xtrim in t0 t1 t2 t3 t4 vbtrim out vddm 0 tqp_trim
 * the lane's latch is the load
 xlatch out 0 q qb vddm 0 tqp_srlatch
 
+* reltol 1e-4 moved a table point by 0.21 ps against 1e-5, at no saving of time (make accuracy)
+.param reltol=1e-5
+.options reltol={reltol}
 .tran 2p 1.5n
 .control
 set num_threads=1

@@ -375,7 +375,7 @@ C {lab_pin.sym} 3020 1930 0 0 {name=l173 lab=vpass}
 C {lab_pin.sym} 3020 1990 0 0 {name=l174 lab=vres}
 C {lab_pin.sym} 3020 1960 0 0 {name=l175 lab=vss}
 T {w 40u: low vgs keeps the amplifier in range} 3060 1950 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2280 0 0 {name=M35 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 2280 0 0 {name=M35 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -383,8 +383,8 @@ C {lab_pin.sym} -20 2280 0 0 {name=l176 lab=vpass}
 C {lab_pin.sym} 20 2250 0 0 {name=l177 lab=vdd}
 C {lab_pin.sym} 20 2310 0 0 {name=l178 lab=vpass}
 C {lab_pin.sym} 20 2280 0 0 {name=l179 lab=vdd}
-T {two units: l 2u for matching} 60 2270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2280 0 0 {name=M36 L=2 W=4 nf=1 mult=1
+T {two units: l 4u, w/l 1 for matching with headroom} 60 2270 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 2280 0 0 {name=M36 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -392,7 +392,7 @@ C {lab_pin.sym} 480 2280 0 0 {name=l180 lab=vpass}
 C {lab_pin.sym} 520 2250 0 0 {name=l181 lab=vdd}
 C {lab_pin.sym} 520 2310 0 0 {name=l182 lab=vpass}
 C {lab_pin.sym} 520 2280 0 0 {name=l183 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2280 0 0 {name=M37 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2280 0 0 {name=M37 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -401,7 +401,7 @@ C {lab_pin.sym} 1020 2250 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 1020 2310 0 0 {name=l186 lab=vbtrim}
 C {lab_pin.sym} 1020 2280 0 0 {name=l187 lab=vdd}
 T {four units: 20 ua} 1060 2270 0 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2280 0 0 {name=M38 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2280 0 0 {name=M38 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -409,7 +409,7 @@ C {lab_pin.sym} 1480 2280 0 0 {name=l188 lab=vpass}
 C {lab_pin.sym} 1520 2250 0 0 {name=l189 lab=vdd}
 C {lab_pin.sym} 1520 2310 0 0 {name=l190 lab=vbtrim}
 C {lab_pin.sym} 1520 2280 0 0 {name=l191 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2280 0 0 {name=M39 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 2280 0 0 {name=M39 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -417,7 +417,7 @@ C {lab_pin.sym} 1980 2280 0 0 {name=l192 lab=vpass}
 C {lab_pin.sym} 2020 2250 0 0 {name=l193 lab=vdd}
 C {lab_pin.sym} 2020 2310 0 0 {name=l194 lab=vbtrim}
 C {lab_pin.sym} 2020 2280 0 0 {name=l195 lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2280 0 0 {name=M40 L=2 W=4 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 2280 0 0 {name=M40 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}

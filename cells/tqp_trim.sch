@@ -33,7 +33,7 @@ C {lab_pin.sym} 280 -30 0 0 {name=l6 lab=x}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
 T {w 8u: tail follows x closely} 290 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3 L=1 W=60 nf=10 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 0 {name=M3 L=0.3 W=40 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -41,12 +41,13 @@ C {lab_pin.sym} 500 0 0 0 {name=l9 lab=vbtrim}
 C {lab_pin.sym} 540 -30 0 0 {name=l10 lab=tail}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l12 lab=vss}
-T {base of about 250 units at l 1u, short to keep the tail light} 550 35 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C1 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+T {base of about 300 units at l 0.3u: little channel charge to draw from x} 550 35 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 0 0 0 {name=C1 model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l13 lab=x}
 C {lab_pin.sym} 780 30 0 0 {name=l14 lab=vss}
-T {60f: keeps x above the trip point once the tail has charged} 810 35 0 0 0.2 0.2 {}
+T {about 24f: with the restore gates it sets the range} 810 35 0 0 0.2 0.2 {}
 T {dac, binary units} 0 110 0 0 0.3 0.3 {}
+T {the tail kicks each bit gate as it rises, so every pass has one finger per unit and all bits settle alike} 300 120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M4 L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -64,7 +65,7 @@ C {lab_pin.sym} 240 200 0 0 {name=l19 lab=t0}
 C {lab_pin.sym} 280 170 0 0 {name=l20 lab=vbtrim}
 C {lab_pin.sym} 280 230 0 0 {name=l21 lab=g0}
 C {lab_pin.sym} 280 200 0 0 {name=l22 lab=vss}
-T {gate pass, static} 290 235 0 0 0.2 0.2 {}
+T {gate pass, a finger per unit} 290 235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 200 0 0 {name=M6 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,7 +111,7 @@ C {lab_pin.sym} 280 370 0 0 {name=l40 lab=tail}
 C {lab_pin.sym} 280 430 0 0 {name=l41 lab=vss}
 C {lab_pin.sym} 280 400 0 0 {name=l42 lab=vss}
 T {unit} 290 435 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=M11 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=M11 L=0.15 W=0.84 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -118,7 +119,7 @@ C {lab_pin.sym} 500 400 0 0 {name=l43 lab=t1}
 C {lab_pin.sym} 540 370 0 0 {name=l44 lab=vbtrim}
 C {lab_pin.sym} 540 430 0 0 {name=l45 lab=g1}
 C {lab_pin.sym} 540 400 0 0 {name=l46 lab=vss}
-T {gate pass, static} 550 435 0 0 0.2 0.2 {}
+T {gate pass, a finger per unit} 550 435 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=M12 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -182,7 +183,7 @@ C {lab_pin.sym} 800 570 0 0 {name=l72 lab=tail}
 C {lab_pin.sym} 800 630 0 0 {name=l73 lab=vss}
 C {lab_pin.sym} 800 600 0 0 {name=l74 lab=vss}
 T {unit} 810 635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M19 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M19 L=0.15 W=1.68 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -190,7 +191,7 @@ C {lab_pin.sym} 1020 600 0 0 {name=l75 lab=t2}
 C {lab_pin.sym} 1060 570 0 0 {name=l76 lab=vbtrim}
 C {lab_pin.sym} 1060 630 0 0 {name=l77 lab=g2}
 C {lab_pin.sym} 1060 600 0 0 {name=l78 lab=vss}
-T {gate pass, static} 1070 635 0 0 0.2 0.2 {}
+T {gate pass, a finger per unit} 1070 635 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 600 0 0 {name=M20 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -290,7 +291,7 @@ C {lab_pin.sym} 1840 970 0 0 {name=l120 lab=tail}
 C {lab_pin.sym} 1840 1030 0 0 {name=l121 lab=vss}
 C {lab_pin.sym} 1840 1000 0 0 {name=l122 lab=vss}
 T {unit} 1850 1035 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M31 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M31 L=0.15 W=3.36 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -298,7 +299,7 @@ C {lab_pin.sym} -20 1200 0 0 {name=l123 lab=t3}
 C {lab_pin.sym} 20 1170 0 0 {name=l124 lab=vbtrim}
 C {lab_pin.sym} 20 1230 0 0 {name=l125 lab=g3}
 C {lab_pin.sym} 20 1200 0 0 {name=l126 lab=vss}
-T {gate pass, static} 30 1235 0 0 0.2 0.2 {}
+T {gate pass, a finger per unit} 30 1235 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1200 0 0 {name=M32 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -470,7 +471,7 @@ C {lab_pin.sym} 1840 1570 0 0 {name=l200 lab=tail}
 C {lab_pin.sym} 1840 1630 0 0 {name=l201 lab=vss}
 C {lab_pin.sym} 1840 1600 0 0 {name=l202 lab=vss}
 T {unit} 1850 1635 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M51 L=0.15 W=0.42 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 1800 0 0 {name=M51 L=0.15 W=6.72 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -478,7 +479,7 @@ C {lab_pin.sym} -20 1800 0 0 {name=l203 lab=t4}
 C {lab_pin.sym} 20 1770 0 0 {name=l204 lab=vbtrim}
 C {lab_pin.sym} 20 1830 0 0 {name=l205 lab=g4}
 C {lab_pin.sym} 20 1800 0 0 {name=l206 lab=vss}
-T {gate pass, static} 30 1835 0 0 0.2 0.2 {}
+T {gate pass, a finger per unit} 30 1835 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1800 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -507,7 +508,7 @@ C {lab_pin.sym} 800 1830 0 0 {name=l217 lab=vss}
 C {lab_pin.sym} 800 1800 0 0 {name=l218 lab=vss}
 T {minimum, static} 810 1835 0 0 0.2 0.2 {}
 T {restore} 0 2110 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M55 L=0.15 W=3 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M55 L=0.3 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -515,8 +516,8 @@ C {lab_pin.sym} -20 2200 0 0 {name=l219 lab=x}
 C {lab_pin.sym} 20 2170 0 0 {name=l220 lab=vdd}
 C {lab_pin.sym} 20 2230 0 0 {name=l221 lab=out}
 C {lab_pin.sym} 20 2200 0 0 {name=l222 lab=vdd}
-T {w 3u: sharp rising edge} 30 2235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 260 2200 0 0 {name=M56 L=0.15 W=1 nf=1 mult=1
+T {w 8u l 0.3u: sharp edge, small trip offset} 30 2235 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 260 2200 0 0 {name=M56 L=0.3 W=3 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -524,4 +525,4 @@ C {lab_pin.sym} 240 2200 0 0 {name=l223 lab=x}
 C {lab_pin.sym} 280 2170 0 0 {name=l224 lab=out}
 C {lab_pin.sym} 280 2230 0 0 {name=l225 lab=vss}
 C {lab_pin.sym} 280 2200 0 0 {name=l226 lab=vss}
-T {w 1u: trips near half supply} 290 2235 0 0 0.2 0.2 {}
+T {w 3u l 0.3u: trips near half supply} 290 2235 0 0 0.2 0.2 {}

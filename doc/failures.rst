@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was designed, with its cause and the fix that went in. Figures are from schematic simulations of the named bench at the named corner.
+Each entry is a failure met while the macro was designed, with its cause and the fix that went in. Figures are from schematic simulations of the named bench at the named corner, except where an entry names the extracted core.
 
 Trim cell
 ---------
@@ -33,6 +33,18 @@ Trim range short of the widest mismatch samples
 Drift trimmed from the table of another condition
    The drift bench trims at 1.8 V and 27 C, but it used the table of its corner, which at fast_hot is measured at 1.98 V and 105 C, where the delay and step differ by 20%. Without refinement the trimmed skew at the trim condition was 6.5 ps, and ``skew_drift`` read 10.45 ps at fast_hot against 10 ps (CI run of commit 49705ae). Tables of each corner's process at 1.8 V and 27 C are now made beside the corner tables, and the bench refines once: 3.14 to 4.65 ps (CI run of commit b70d0bf, schematic).
 
+Range set by switched charge
+   The range fell from 25.9 ps at slow_cold to 6.66 ps at fast_hot, a factor of 3.9, where R times C moves by about 2 (``trim_step``, nominal tables). When the input device turned on, the base device (W = 60 um, L = 1 um) and the DAC units went from triode at zero drain voltage into saturation, and their channel and junction charge, some 50 to 70 fC, came out of the starved node, which holds about 70 fC. With ideal sources in place of the real ones the range was flat over the corners, so most of the delay and of each step came from that charge and not from the current. The base is now W = 40 um at L = 0.3 um (about 300 units) and the MIM on the starved node 3.3 um square: 18.3, 23.3 and 23.0 ps at fast_hot, tt and slow_cold, with a largest step of 1.31 ps over ten mismatch samples. At the crossings the effect is still there: 7.8 ps with ss devices and low R and C, and 34.8 ps with ff devices and high R and C, with a largest step of 2.06 ps there (``runs/crossings``).
+
+Larger bits weaker than binary
+   One minimum pass device per bit gate recovered slowly from the kick of the rising tail, so the larger bits were weaker than binary and the step from code 7 to code 8 went negative at fast_hot. With the short base, the pass device of bit 4 was also the largest mismatch term of the delay. Every bit gate now has one 0.42 um pass finger per unit.
+
+Trip point of the restoring inverter
+   The restoring inverter (3 and 1 um at L = 0.15 um) switched on the slow starved node, so its threshold mismatch set most of the cell's own delay spread. It is now 8 and 3 um at L = 0.3 um. The cell's own sigma, with the shared reference taken out, is 0.70 ps at tt and 1.35 ps at slow_cold (was 0.83 and 1.62 ps).
+
+Shared reference mismatch
+   Since the delay now follows the current closely, the mismatch of the V/R reference, which all four lanes share, shows in the trim cell's delay sigma although it moves no lane against another. Its PMOS mirror went from W = 4 um, L = 2 um to L = 4 um, which brings the reference's spread from 3.8 to 2.4 mV. A mirror of L = 8 um starved the amplifier's output device at slow_cold, the loop railed and the bias took 9.1 us to start (``startup`` at slow_cold), so it was not kept.
+
 Duty-cycle controller
 ---------------------
 
@@ -63,6 +75,9 @@ Token lost when the reset was released after the load
 TSPC output glitch at fast_hot
    At ff, 105 C and 1.98 V the synchronised reset showed a 0.6 V spike on every clock edge while it was low. The output stage of the TSPC flip-flop discharged its node through the clock device before the precharged middle node had fallen, the usual race of this flip-flop. The middle stage was widened to 1.5 um, the output stack narrowed to 0.6 um and the output inverter given a low threshold. The spike is now 27 mV.
 
+Seed lost behind the drawn control wires
+   With the core extracted, ``load_s`` carries 41 fF of wire and ``rst_s`` 32 fF, against 11 fF of estimate, and the ring lost its seed at slow_cold and with ss devices and low passives (``phases``, core extracted). The load first rose too late for the ring flip-flops' setup. Once the control buffer was widened to 10 and 5 um the token was lost one cycle later instead, because the end of the load pulse reached the ring stages' shift gate too late for the next edge. From the sync flip-flop's clock edge, the flip-flop, its inverter, the OA21 gate and the buffer took 560 ps, the ring stage's shift gate and seed mux another 370 ps, and the second stage's flip-flop node crossed half supply only 55 ps before the clock. Faster gates after the last flip-flop gained nothing, and over 30 mismatch samples 6 still lost the token at slow_cold (``make mismatch``, first run). The load is now formed a cycle early from l1, l2 and r1 and registered in its own flip-flop, which replaces the third load flip-flop and gives exactly the same pulse, so only that flip-flop and the control buffer follow the clock edge. The node now crosses 284 ps before the clock at slow_cold (a trace of the ``phases`` run, core extracted).
+
 Slope servo
 -----------
 
@@ -82,7 +97,10 @@ Ripple three times its budget
    With the switches at the rails, the fine pump's source nodes floated between updates and bled charge into the slope line through their current sources for several cycles, by an amount that depended on when that side had last pumped. The slope moved by 0.3 to 0.4% a cycle in runs of several cycles, and the ripple after lock was 0.54 to 0.72% against the plan's 0.2% (``servo``, CI run of commit 49705ae). A smaller fine current made it worse (0.9%), which showed that the step was not the cause. The hold line is now 7.2 pF with a coarse pump four times wider, and a switch holds each fine source node at the far rail between updates. Parking the nodes at the bias lines instead froze the servo from the low rail, since the down source then pulled vbn into a line at 0 V, and parking the wide coarse nodes as well moved their channel charge on every coarse pulse and made the loop overshoot at slow_cold. The attempts are recorded in ``runs/servo_ripple``.
 
 Preset loaded by the pump
-   The operating point enables whichever pump the undefined dynamic flip-flops select, so the preset diode also fed a pump and set the slope line 0.14 to 0.21 V below its lock value. Whole-macro runs then started at 31% duty where 37.5% was asked (``power`` at tt, schematic, CI run of commit 49705ae), and at 17.8% once the coarse pump was widened (the same bench in a ``signoff sim`` run before the fix). The pump window is now held off while the servo is preset, and the preset current matches the lock current at tt: 35.3 to 37.7% (CI run of commit b70d0bf).
+   The operating point enables whichever pump the undefined dynamic flip-flops select, so the preset diode also fed a pump and set the slope line 0.14 to 0.21 V below its lock value. Whole-macro runs then started at 31% duty where 37.5% was asked (``power`` at tt, schematic, CI run of commit 49705ae), and at 17.8% once the coarse pump was widened (the same bench in a ``signoff sim`` run before the fix). The pump window is now held off while the servo is preset. The power bench then read 35.3 to 37.7% duty (CI run of commit b70d0bf), but with ``vref`` at 1.2 V, where the locked slope gives 49.7%, so this did not show that the preset lands on the lock value (next entry).
+
+Preset slope above the locked one
+   The preset current is six bias units on the slope line's diode, and at tt it gives about 0.9 V/ns where the servo locks at 0.61 V/ns (``duty`` at tt, 36.2% at 0.8 V). Whole-macro runs, which start at the preset, read 26.7% at 0.8 V (``phases`` at tt, schematic), and a power bench with a fixed ``vref`` of 1.2 V measured a duty cycle that the locked servo would not give. No open-loop preset can follow the locked slope within 2% over the corners, because the preset current follows the constant-gm bias and the MIM capacitance while the locked slope follows the supply alone. The power bench now finds ``vref`` by measurement until the mean duty of the four phases is 37.5%, and fails when it ends more than 1% away. The rising-edge benches are not affected, because the slope moves only falling edges.
 
 Preset lost at the operating point
    The preset switch was driven from the synchronised reset, whose state at the operating point is that of a dynamic flip-flop. Whole-macro runs started with the slope line near ground, the lanes drew 0.6 mA each and the power read 6.3 mW. The preset now follows the reset pin itself, so it holds from the operating point on.
@@ -98,6 +116,30 @@ Phase spacing spread of 0.85 ps
 
 Seed mux and reset path over budget at slow_cold
    Driven from a weak flip-flop, the reset path took 276 ps against 200 ps. The NOR and AOI devices were widened and the synchronised controls now leave the sync block through a 4/2 um buffer, giving 165 ps.
+
+Drawn core
+----------
+
+Phase spacings 0.6 ps apart on the first layout
+   The first drawing gave spacings of 1250.27, 1249.50, 1250.61 and 1249.66 ps at tt without mismatch (``core`` bench, extracted). The ring outputs change while the reference is falling, and their loads differed: the feedback from slice 3 carried 32 fF, 10 fF of it to the reset track beside it, the output crossing the buffer 15 fF and the other two 12.5 fF. Each drew a different charge through the 1 nH of the supply in every cycle. Every ring output now runs on its own track over the same span with risers of equal height, and the snapshot taps leave at the bottom edge, clear of the clock trees. The spread fell to 0.16 ps.
+
+One phase pulled the reference early
+   The remaining 0.14 ps sat on the p2 edge. Slice 1's output passed 0.175 fF from the buffer's ``ref_clk``, and each phase is still falling when the next reference edge arrives. A grounded fence of metal1 and metal2 at the right edge of every slice brings the worst spacing to 0.085 ps from 1250 ps.
+
+Every phase pulsed twice at slow_cold
+   Grounded shields between the ring output tracks raised each output to 41 fF and ``clk`` to 48 fF, and the previous stage's output was still falling 226 ps after ``clkb`` had started to rise, so each retiming gate passed a second pulse (``core`` at slow_cold, extracted). The shields were removed. Each output now runs beside the output two stages on, which never switches with it, and a quiet wire, so it carries about 25 fF and ``clk`` 40 fF. The phase that must stay low now reaches 10 mV at the next edge. The previous output still falls to 20% about 190 ps after ``clkb`` reaches 10%, where the schematic without wire gives 237 ps before it, so this race has the least margin of the drawn core.
+
+Supplies shorted by a shield via
+   The via stack of a shield overlapped the vdd bridge on metal2, and LVS found vdd and vss joined. The global routing channel was raised by 0.4 um.
+
+Output driver
+-------------
+
+Lane spread set by the driver
+   Each stage's edge was added to the ``skew`` bench. Over 15 mismatch samples the driver's per-lane sigma was 2.4 ps at tt, 3.9 ps at slow_cold and 1.7 ps at fast_hot, against 1.0, 2.0 and 0.4 ps for the trim cell, and the 99.9th percentile of the four-lane spread came to 11.6, 19.1 and 8.4 ps (``signoff sim signoff/tubquadphase.toml skew --samples 15`` at each corner, schematic core). The first stage pulled its output down through a 0.75 um NMOS, so that node fell at about 20 mV/ps and the threshold mismatch of the small device moved the phase edge by several picoseconds. The NMOS is now 3 um and the output PMOS 12 um. The middle node falls in about 20 ps, the phase rises in about 30 ps, and over 10 samples at tt the driver's sigma is 0.51 ps and the lane sigma 1.08 ps.
+
+Falling edge slowed by the wider output
+   The 1.5 um PMOS of the first stage then raised the middle node slowly into the wider output stage, t_d grew by 180 ps at slow_cold and the duty cycle at 0.3 V read 27.16% against 27% (``duty`` at slow_cold). With that PMOS at 3 um it read 25.2%, and with the output NMOS at 5 um as well, 24.9% at slow_cold and 48.4% at 1.3 V at fast_hot.
 
 Bias
 ----

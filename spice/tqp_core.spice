@@ -14,17 +14,4 @@ xretime1 q1 clkb p1 vdd vss tqp_retime
 xretime2 q2 clkb p2 vdd vss tqp_retime
 xretime3 q3 clkb p3 vdd vss tqp_retime
 
-* estimated wire
-* clock trunks through the four stages, 80 um each
-cclk clk vss 14f
-cclkb clkb vss 14f
-* q to the next stage and its nand gate, 30 um each
-cq0 q0 vss 6.5f
-cq1 q1 vss 6.5f
-cq2 q2 vss 6.5f
-cq3 q3 vss 6.5f
-* sync controls to the four stages, 60 um each
-crst rst_s vss 11f
-cload load_s vss 11f
-
 .ends

@@ -30,16 +30,20 @@ xr2 clks r1 r2 r2b vdd vss tqp_tspc
 xrbuf r2 rst_s vdd vss tqp_buf
 xl1 clks seed_load l1 l1b vdd vss tqp_tspc
 xl2 clks l1 l2 l2b vdd vss tqp_tspc
-xl3 clks l2 l3 l3b vdd vss tqp_tspc
 cr1 r1 vss 5f
 cl1 l1 vss 5f
 cl2 l2 vss 5f
 
 * one reference cycle of load after the synchronised rising edge, held on while the
 * synchronised reset is still high, because the two pins pass separate synchronisers
-* and a reset released after the load would otherwise clear the seed
-xload l3b r2 l2 ld vdd vss tqp_oa21
+* and a reset released after the load would otherwise clear the seed.
+* The load is l2 and (not l3 or r2), formed a cycle early from l1, l2 and r1 and then
+* registered, so its end leaves a flip-flop directly: at slow_cold the gates after the
+* last flip-flop left the ring stages too little of the cycle to shift the token on.
+xloadn l2b r1 l1 ldn vdd vss tqp_oa21
+xld clks ldn ld ldb vdd vss tqp_tspc
 xlbuf ld load_s vdd vss tqp_buf
+cld ldn vss 5f
 
 * static one-hot seed
 xsb0 seed_sel0 sel0b vdd vss tqp_inv

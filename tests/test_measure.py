@@ -180,3 +180,25 @@ def test_one_period_window_ignores_the_next_period_edge():
              for index, phase in enumerate(measure.PHASES)}
     rises, falls = edges_of(waves, TIMES)
     assert measure.phase_check(rises, falls, start=4e-9, periods=1)[0] == 1
+
+
+def test_named_phases_in_both_orders():
+    names = ("p0", "p1", "p2", "p3")
+    offsets = [0.0, 1.2502e-9, 2.4998e-9, 3.7501e-9]
+    waves = {name: pulse_train(5e-9 + offsets[index], 0.6e-9, 4) for index, name in enumerate(names)}
+    rises, falls = edges_of(waves, TIMES)
+    in_order, spacings = measure.phase_check(rises, falls, start=4e-9, periods=3, phases=names)
+    assert in_order == 1
+    assert spacings == pytest.approx([1.2502e-9, 1.2496e-9, 1.2503e-9, 1.2499e-9], abs=0.05e-12)
+    assert measure.phase_check(rises, falls, start=4e-9, periods=3, phases=("p0", "p2", "p1", "p3"))[0] == 0
+
+
+def test_named_phase_edges_from_wrdata(tmp_path):
+    path = tmp_path / "core.txt"
+    rows = [(index * 1e-12, 1.8 * (index >= 500)) for index in range(1000)]
+    path.write_text("\n".join(" ".join(f"{t:.6e} {v:.3f}" for _ in range(4)) for t, v in rows))
+    time, rises, falls = measure.phase_edges(path, 1.8, phases=("p0", "p1", "p2", "p3"))
+    assert set(rises) == {"p0", "p1", "p2", "p3"}
+    assert rises["p2"] == pytest.approx([500e-12])
+    with pytest.raises(measure.MeasureError, match="fields"):
+        measure.phase_edges(path, 1.8, phases=("p0", "p1"))

@@ -23,3 +23,6 @@ Attempt 5: a hold line of 9 pF
 
 Standing figure
    Attempt 4 stands: 0.216% at slow_cold, from the high rail, over the 0.2% of the row; tt and fast_hot meet it. The row stays on the pending list. At slow_cold the coarse window, four inverter delays wide, hands over some 10% from lock, which a fine step small enough for the ripple closes only slowly; a third, middle step size or a window that narrows with the corner are the next things to try.
+
+Crossings
+   ``make crossings`` ran the ``servo`` bench at the four crossings of the ranges (``runs/crossings``). The ripple was 0.143% with ss devices at 1.98 V and -20 C and 0.086% with ff devices and high R and C, within the row, but 0.314% with ff devices at 1.62 V and 105 C and 0.456% with ss devices and low R and C. Lock stayed within 1.29 us. No change to the servo was made for them, so they stand with slow_cold on the pending list.

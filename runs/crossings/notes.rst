@@ -1,0 +1,10 @@
+Findings
+--------
+
+Every row of the specification holds at the four crossings. Three things were found and one was mended. The benches of the bias, duty-cycle controller and servo ran before the last change to the sync block, which none of them contains.
+
+With ss devices, whether with high or low passives, the ring lost its seed once the core was drawn, because the end of the load pulse reached the ring stages too late for the next clock edge. The sync block now registers the load in its own flip-flop (Design failures, section Sync block). The ``function`` and ``seed_race`` rows at slow_cold cover this case, because the ring and the sync block have no passives and the crossing with low passives has slow_cold's devices, supply and temperature.
+
+The project's own row ``servo_ripple`` is missed with ff devices at 1.62 V and 105 C and with ss devices and low passives, as it is at slow_cold. It stays on the pending list with these figures (``runs/servo_ripple``).
+
+The trim cell's range depends on the passives against the transistors, because part of its delay is set by the switched charge of its tail devices. With ss devices and low passives the nominal range is 7.8 ps and the largest step 0.5 ps, and with ff devices and high passives 34.8 ps and 2.0 ps. The ``skew`` bench cannot run at a crossing, because the trim procedure has tables only at the three corners. The range with ss devices and low passives is compared with the spread at slow_cold, whose devices, supply and temperature it shares, in the mismatch records (``runs/mismatch``).
