@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had the requirements and the plan only, and read a second time later (cases 9 and 10). Each fault below was shown with a concrete case. The table keeps the case, its severity, what was done and what covers it now. Findings 5 and 7 concern the model and the sequencer, which are not built yet. Their fixes are written into the plan of those parts and their rows stand on the pending list.
+The plan was reviewed before design work by readers who had the requirements and the plan only. It was read again later, once for the sequencing of the reset and the servo's step sizes (cases 9 and 10) and once for the model, the sequencer, the core layout and the mismatch campaign (cases 11 to 15). Each fault below was shown with a concrete case. The table keeps the case, its severity, what was done and what covers it now. Findings 5, 7, 11, 12, 14 and 15 concern the model and the sequencer, which are not built yet. Their fixes are written into the pending rows of those parts, where the rows stand too.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The plan was reviewed before design work by readers who had the requirements and
      - A ramp current taken from the constant-gm bias moves the slope 2.2 to 3.6 times between slow_cold and fast_hot. At slow_cold and 1.3 V the pulse then outlasts the 5 ns period and every second set edge is lost.
      - high
      - A slope servo charges a replica ramp from phase 0 to phase 2 and compares it with 0.65 vdd from a res_high_po divider. A bang-bang pump steps the gate line of the ramp sources of all lanes. A current about 150 times larger is used while the same comparator, sampled a few gate delays early or late, shows the replica far from lock.
-     - ``duty`` rows and ``servo_lock`` at three corners. The crossing runs are not done yet and are on the pending list.
+     - ``duty`` rows and ``servo_lock`` at three corners, and both at the four crossings of ``make crossings`` (``runs/crossings``).
    * - 2
      - Treating slope and fixed delay as independent boxes admits pairs that fail, for example 0.35 V/ns with 0.5 ns gives 27.1% at 0.3 V.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who had the requirements and
      - A trim DAC on the constant-gm current with a base of 50 units gives a 2.7 ps first step at slow_cold and 3.4 ps at ss, -20 C and 1.98 V.
      - high
      - The DAC mirrors a V/R current (an amplifier forces vdd/5 across a res_high_po), so the step follows R times C. The base is about 200 units and the trim procedure refines each lane by one code after a second measurement.
-     - ``trim_step`` over five samples at three corners, ``bias_loop``. The crossing run at ss, -20 C and 1.98 V is on the pending list.
+     - ``trim_step`` over five samples at three corners and at the four crossings (``runs/crossings``), over 30 samples at three corners (``runs/mismatch``), and ``bias_loop``.
    * - 7
      - The zero-token snapshots taken while the ring is in reset reach the checker after the seed, so every reseed starts the next one and ``ready`` never rises.
      - high
@@ -56,9 +56,34 @@ The plan was reviewed before design work by readers who had the requirements and
      - ``ring_rst`` and ``seed_load`` pass separate synchronisers. When the sequencer lowers the reset and raises the load on one clk100 edge, a reference edge can fall between them, so the synchronised load arrives one cycle before the synchronised reset is released. A reset that clears the ring in that cycle loses the fresh token, and since clk100 is locked to the reference the same timing repeats on every reseed.
      - high
      - In each ring stage the load takes priority over the reset, and the sync block holds the synchronised load on while the synchronised reset is still high. A reset released after the load therefore cannot clear the token. At slow_cold a one-cycle skew of the pins became two cycles after the synchronisers, so priority alone was not enough. The sequencer is also to lower ``ring_rst`` at least one clk100 cycle before it raises ``seed_load``, with ``seed_sel`` already stable.
-     - ``seed_race`` releases the reset one reference cycle after the load and one before it, at every corner. The planted fault ``load_held_by_first_flop`` must fail it.
+     - ``seed_race`` releases the reset one reference cycle after the load and one before it, at every corner. The planted fault ``load_not_held_by_reset``, which ties the hold term low, must fail it.
    * - 10
      - A slope servo with one step size cannot lock in 5 us and also hold its ripple to 0.2%: with gm/I of about 9 per volt on the ramp sources, a 0.2% ripple allows steps of about 0.2 mV, and a gate line preset at a rail must move about 1 V.
      - high
      - The pump has two step sizes, as in finding 1: a coarse current about 150 times the fine one while the comparator, sampled four gate delays early or late, shows the replica far from lock, and the fine step after that. The first cut held the lock time but its ripple was 0.54 to 0.72% (schematic, CI run of commit 49705ae), set by charge that the floating source nodes of the fine pump bled into the line, not by the step. The hold line is now 7.2 pF, those nodes are held at the far rail between updates, and the pump is held off while the servo is preset.
      - ``servo`` starts from both rails in one deck, with one lane running on the slope line, and prints the lock time (``servo_lock``) and the ripple over the last 20 cycles of the lane's ramp (the project's row ``servo_ripple``, at most 0.2%) at three corners. The attempts are recorded in ``runs/servo_ripple``.
+   * - 11
+     - The model's falling edge was the rising edge plus t_d(vref) + vref/S with t_d from the comparator and latch alone, while ``model_agreement`` is judged at ``ph``. The driver's two stages into the serializer load take about 100 ps at tt, so the model reads that much early against a 50 ps limit.
+     - high
+     - The model is to carry a delay from the trim output to ``ph`` rising with the serializer load, and to take t_d(vref) from ``ph`` rising to ``ph`` falling in a lane transient with the driver and its load. The compared values of ``vref`` lie between the table's points and are simulated in separate runs. The model is not built yet, and the rule stands in its pending row.
+     - ``model_agreement`` at three values of ``vref`` at each corner, on the pending list.
+   * - 12
+     - Model lanes made of the nominal trim table plus a constant offset always find their predicted code, so the model's trimmed skew cannot exceed half a nominal step (0.4 ps at fast_hot) where the transistor samples reach 1.36 ps. Sweeps would understate the tail three times.
+     - medium
+     - Each model lane is to build its table from per-bit current errors (base, units, MSB) fitted to the ``trim_step`` samples, and the model is used for sweeps only once it reproduces the largest step and the trimmed skew of the 30-sample transistor runs. The model is not built yet, and the rule stands in its pending row.
+     - ``make mismatch`` records the transistor figures that the model must reproduce (``runs/mismatch``). The sweep is on the pending list.
+   * - 13
+     - A trim range that only just covers the widest of 30 samples fails ``trim_range`` on about one netlist change in three, because CI's five samples are drawn anew whenever the netlist changes. At ff the range also fell from 10.57 ps at 1.8 V and 27 C to 6.66 ps at 1.98 V and 105 C, so the DAC added drift in proportion to the spread.
+     - high
+     - The largest contributor was cut first: the driver's first stage now pulls down through a 3 um device, which took its lane sigma at tt from 2.40 ps over 15 samples to 0.68 ps over the 30 of ``make mismatch``. The trim cell was then redrawn so that its range and step scale together: a short base device and a pass finger per DAC unit keep the switched channel charge from setting the range. Over 30 samples on the extracted core (``make mismatch``) the lane sigma is 1.40, 2.59 and 0.84 ps at tt, slow_cold and fast_hot, the 99.9th percentile of the spread 7.4, 13.8 and 4.4 ps against nominal ranges of 23.3, 23.0 and 18.3 ps, the largest step 1.31 ps, and drift on the widest samples at most 5.6 ps. With ss devices and low R and C the range is 7.1 to 8.6 ps (``make crossings``, five samples), short of the spread estimated there; that crossing is on the pending list.
+     - ``make mismatch`` records the per-lane sigma, the 99.9th percentile of the four-lane spread against the range, each stage's share, the trimmed skew, the step and drift on the widest samples at each corner (``runs/mismatch``). The model sweep that is to confirm the percentile is on the pending list.
+   * - 14
+     - The ``clk100`` divider is a dynamic Johnson counter that corrects itself over a few cycles. After the reference stops, states such as 0100 or 1010 give two ``clk100`` rising edges 2.5 ns apart on restart, so a sequencer state bit can take a wrong value.
+     - medium
+     - ``clk100`` is to be held low until the divider is in a legal state, and the sequencer's state machine is to leave every unused code. Both come with the sequencer, and the rule stands in its pending row.
+     - A transistor run of the sync block from each illegal state and a stopped and restarted reference in the sequencer bench, on the pending list.
+   * - 15
+     - The sequencer bench runs once, at no corner, against the model, whose parameters come only from the model bench's block simulations at a corner. The bench would either run on delays that no simulation made or rerun the transistor blocks, some 3 CPU minutes outside its budget.
+     - medium
+     - The model is to be split into a logic part with no analog parameter (divider, ring, synchronisers, snapshot, load hold), which the sequencer bench uses alone, and an edge part that takes the tables. The model fault's runs at three corners are to be counted in the CPU table. Not built yet, and the rule stands in the pending rows of the model and the sequencer.
+     - The sequencer rows and the model fault, on the pending list.

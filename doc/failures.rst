@@ -34,7 +34,7 @@ Drift trimmed from the table of another condition
    The drift bench trims at 1.8 V and 27 C, but it used the table of its corner, which at fast_hot is measured at 1.98 V and 105 C, where the delay and step differ by 20%. Without refinement the trimmed skew at the trim condition was 6.5 ps, and ``skew_drift`` read 10.45 ps at fast_hot against 10 ps (CI run of commit 49705ae). Tables of each corner's process at 1.8 V and 27 C are now made beside the corner tables, and the bench refines once: 3.14 to 4.65 ps (CI run of commit b70d0bf, schematic).
 
 Range set by switched charge
-   The range fell from 25.9 ps at slow_cold to 6.66 ps at fast_hot, a factor of 3.9, where R times C moves by about 2 (``trim_step``, nominal tables). When the input device turned on, the base device (W = 60 um, L = 1 um) and the DAC units went from triode at zero drain voltage into saturation, and their channel and junction charge, some 50 to 70 fC, came out of the starved node, which holds about 70 fC. With ideal sources in place of the real ones the range was flat over the corners, so most of the delay and of each step came from that charge and not from the current. The base is now W = 40 um at L = 0.3 um (about 300 units) and the MIM on the starved node 3.3 um square: 18.3, 23.3 and 23.0 ps at fast_hot, tt and slow_cold, with a largest step of 1.31 ps over ten mismatch samples. At the crossings the effect is still there: 7.8 ps with ss devices and low R and C, and 34.8 ps with ff devices and high R and C, with a largest step of 2.06 ps there (``runs/crossings``).
+   The range fell from 25.9 ps at slow_cold to 6.66 ps at fast_hot, a factor of 3.9, where R times C moves by about 2 (``trim_step``, nominal tables). When the input device turned on, the base device (W = 60 um, L = 1 um) and the DAC units went from triode at zero drain voltage into saturation, and their channel and junction charge, some 50 to 70 fC, came out of the starved node, which holds about 70 fC. With ideal sources in place of the real ones the range was flat over the corners, so most of the delay and of each step came from that charge and not from the current. The base is now W = 40 um at L = 0.3 um (about 300 units) and the MIM on the starved node 3.3 um square: 18.3, 23.3 and 23.0 ps at fast_hot, tt and slow_cold, with a largest step of 1.31 ps over ten mismatch samples. At the crossings of passives against transistors the range still moves, because the DAC's V/R current and the MIM make it follow R times C while the spread follows the devices: 7.1 to 8.6 ps with ss devices and low R and C, and 33.1 to 36.5 ps with ff devices and high R and C, with a largest step of 2.00 ps there (``make crossings``, five samples each). The first is short of the spread estimated there (about 13 ps at the 99.9th percentile, ``runs/mismatch``), and is not fixed: it stands on the pending list.
 
 Larger bits weaker than binary
    One minimum pass device per bit gate recovered slowly from the kick of the rising tail, so the larger bits were weaker than binary and the step from code 7 to code 8 went negative at fast_hot. With the short base, the pass device of bit 4 was also the largest mismatch term of the delay. Every bit gate now has one 0.42 um pass finger per unit.

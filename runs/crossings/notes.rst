@@ -7,4 +7,4 @@ With ss devices, whether with high or low passives, the ring lost its seed once 
 
 The project's own row ``servo_ripple`` is missed with ff devices at 1.62 V and 105 C and with ss devices and low passives, as it is at slow_cold. It stays on the pending list with these figures (``runs/servo_ripple``).
 
-The trim cell's range depends on the passives against the transistors, because part of its delay is set by the switched charge of its tail devices. With ss devices and low passives the nominal range is 7.8 ps and the largest step 0.5 ps, and with ff devices and high passives 34.8 ps and 2.0 ps. The ``skew`` bench cannot run at a crossing, because the trim procedure has tables only at the three corners. The range with ss devices and low passives is compared with the spread at slow_cold, whose devices, supply and temperature it shares, in the mismatch records (``runs/mismatch``).
+The trim cell's range depends on the passives against the transistors, because the DAC mirrors a V/R current into a node loaded by a MIM, so the range follows R times C while the untrimmed spread follows the devices. Over the five ``trim_step`` samples here the range is 7.1 to 8.6 ps with ss devices and low passives (largest step 0.50 ps) and 33.1 to 36.5 ps with ff devices and high passives (largest step 2.00 ps). The ``skew`` bench cannot run at a crossing, because the trim procedure has tables only at the three corners. Estimated from slow_cold's stage sigmas, the 99.9th percentile of the spread with ss devices and low passives is about 13 ps, which the range does not cover (``runs/mismatch``, section Findings); the crossing is on the pending list.
