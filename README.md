@@ -57,11 +57,18 @@ Rows marked open are on the pending list (`signoff/pending`), which CI prints. T
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the schematics and runs the whole macro at the typical corner, printing the four phase spacings and duty cycles |
-| `make test` | the CI job: netlists from source, the project's own tests, then `signoff run` whole on every configuration in `signoff/` |
+| `make` | netlists the schematics, draws the core and runs the whole macro at the typical corner, printing the four phase spacings and duty cycles |
+| `make test` | the CI job: netlists and the core layout from source, the project's own tests, then `signoff run` whole on every configuration in `signoff/` |
+| `make layout` | draws the core with Magic into `build/layout/tqp_core.gds` |
+| `make layout-png` | rewrites `doc/tqp_core.png` from the built layout |
 | `make tables` | characterises the trim cell at each corner, and with each corner's process at 1.8 V and 27 C, and rewrites `trim/tables/*.csv` |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `runs/crossings/README.rst` |
+| `make mismatch` | runs `skew` and `trim_step` over 30 mismatch samples at each corner, then `drift` on the widest, and writes `runs/mismatch/results.rst` |
+| `make accuracy` | reruns one `skew` sample and the trim table at tt with tight tolerances and writes `runs/mismatch/accuracy.rst` |
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, ngspice 45, Python 3 with pytest, and `signoff`, the sign-off command of this flow. `signoff run` judges every row at every corner and ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `.ci/run` installs what is missing (Debian's `make` and `python3-venv`, pytest from PyPI into `build/venv`) and runs `make test`. It passes with an empty `HOME`.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, Magic, ngspice 45, Python 3 with pytest, and `signoff`, the sign-off command of this flow. `signoff run` judges every row at every corner and ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `.ci/run` installs what is missing (Debian's `make` and `python3-venv`, pytest from PyPI into `build/venv`) and runs `make test`. It passes with an empty `HOME`.
+
+Whole-macro benches start the slope servo from its preset, which is not the locked slope: at tt the preset gives about 0.9 V/ns where the servo locks at 0.61 V/ns, and no open-loop preset follows the locked slope over the corners. The slope moves only falling edges, so the rising-edge rows (`function`, `skew_*`, `trim_range`, `skew_drift`, `jitter`) are not affected. The duty cycle at the locked slope is the `duty` bench's, which runs the servo to lock. The `power` bench finds by measurement the `vref` at which the mean duty cycle of the four phases is 37.5%, and fails when it ends more than 1% away.
 
 ## Pins
 
@@ -96,12 +103,13 @@ The edges file has the columns `phase`, `edge_ps` and `code`, in any row order.
 |---|---|
 | `cells/` | leaf cells, xschem schematics, netlisted into `build/netlist/` |
 | `spice/` | levels above the leaves: core, sync block, duty-cycle controller, lane, servo and the top level |
-| `benches/` | ngspice decks, the command benches (`skew.py`, `drift.py`, `jitter.py`) and their measurement code |
+| `layout/` | the drawn core as a Magic script, and the generator of its picture |
+| `benches/` | ngspice decks, the command benches (`skew.py`, `drift.py`, `jitter.py`, `power.py`) and their measurement code |
 | `trim/` | trim procedure and the per-corner delay tables |
-| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted fault in `tests/faults/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
-| `runs/` | records of the attempts on rows that were missed, with their figures |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
+| `doc/` | design review, design failures and the core layout picture |
+| `runs/` | records outside CI: crossings, the mismatch campaign, and the attempts on rows that were missed |
 
 ## CPU time
 
