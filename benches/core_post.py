@@ -1,7 +1,6 @@
-import os
 import sys
 
-from measure import MeasureError, phase_check, phase_edges
+from measure import MeasureError, phase_check, print_order, run_edges
 
 NAMES = ("p0", "p1", "p2", "p3")
 # one ring period after the seed load at 4.6 ns, when the supply has rung down
@@ -10,19 +9,13 @@ PERIODS = 2
 
 
 def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    supply = float(os.environ["SIGNOFF_VDD"])
     try:
-        _, rises, falls = phase_edges(os.path.join(folder, "core.txt"), supply, NAMES)
+        _, rises, falls = run_edges("core.txt", NAMES)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    in_order, spacings = phase_check(rises, falls, START, PERIODS, phases=NAMES)
-    print(f"in_order = {in_order}")
-    if spacings:
-        for index, spacing in enumerate(spacings):
-            print(f"spacing{index}{(index + 1) % 4}_ps = {spacing * 1e12:.3f}")
+    print_order(*phase_check(rises, falls, START, PERIODS, phases=NAMES))
     return 0
 
 

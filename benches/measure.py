@@ -1,6 +1,7 @@
 """Edge and pulse measurements on ngspice wrdata files."""
 
 import math
+import os
 
 PHASES = ("ph0", "ph1", "ph2", "ph3")
 PERIOD = 5e-9
@@ -116,6 +117,20 @@ def phase_edges(path, supply, phases=PHASES):
     rises = {phase: crossings(time, waves[phase], supply / 2, rising=True) for phase in phases}
     falls = {phase: crossings(time, waves[phase], supply / 2, rising=False) for phase in phases}
     return time, rises, falls
+
+
+def run_edges(name, phases=PHASES):
+    """Edges of the phases in wrdata file name of a signoff bench's run folder, at half its supply."""
+    folder = os.environ["SIGNOFF_DIR"]
+    supply = float(os.environ["SIGNOFF_VDD"])
+    return phase_edges(os.path.join(folder, name), supply, phases)
+
+
+def print_order(in_order, spacings):
+    """Prints in_order and, where the first period had them, the four spacings in ps."""
+    print(f"in_order = {in_order}")
+    for index, spacing in enumerate(spacings or []):
+        print(f"spacing{index}{(index + 1) % 4}_ps = {spacing * 1e12:.3f}")
 
 
 def sample(time, values, instant):

@@ -44,16 +44,14 @@ proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# via1 with metal1 long in x (along a track or jog) and metal2 long in y
-proc via1 {x y} {
-    rect m1 [expr {$x - 160}] [expr {$y - 130}] [expr {$x + 160}] [expr {$y + 130}]
-    rect m2 [expr {$x - 130}] [expr {$y - 160}] [expr {$x + 130}] [expr {$y + 160}]
-    square via1 $x $y 130
-}
-
-# via1 on a vertical diffusion strip: both metals long in y
-proc strip_via {x y} {
-    rect m1 [expr {$x - 130}] [expr {$y - 160}] [expr {$x + 130}] [expr {$y + 160}]
+# via1 with metal2 long in y, and metal1 long in x (along a track or jog) or, on a vertical
+# diffusion strip, long in y
+proc via1 {x y {m1_long x}} {
+    if {$m1_long eq "x"} {
+        rect m1 [expr {$x - 160}] [expr {$y - 130}] [expr {$x + 160}] [expr {$y + 130}]
+    } else {
+        rect m1 [expr {$x - 130}] [expr {$y - 160}] [expr {$x + 130}] [expr {$y + 160}]
+    }
     rect m2 [expr {$x - 130}] [expr {$y - 160}] [expr {$x + 130}] [expr {$y + 160}]
     square via1 $x $y 130
 }
@@ -163,7 +161,7 @@ proc row_cell {name width first columns net_tracks drops} {
                     rect m1 [expr {$x - 115}] [expr {$top - 100}] [expr {$x + 115}] [expr {[lindex $vdd_rail 0] + 100}]
                 } else {
                     set y [expr {$kind eq "N" ? $top - 160 : $bottom + 160}]
-                    strip_via $x $y
+                    via1 $x $y y
                     lappend ports [list $x $y $kind $net]
                 }
             }
@@ -186,7 +184,7 @@ proc row_cell {name width first columns net_tracks drops} {
     rect m1 [expr {$fence - 130}] [expr {[lindex $vss_rail 1] - 100}] [expr {$fence + 130}] $top
     rect m2 [expr {$fence - 130}] [expr {[lindex $vss_rail 1] + 100}] [expr {$fence + 130}] $top
     for {set y 1300} {$y < $top - 300} {incr y 2000} {
-        strip_via $fence $y
+        via1 $fence $y y
     }
 
     # metal2 lines: a port goes to its net's track, or straight to the

@@ -202,3 +202,35 @@ def test_named_phase_edges_from_wrdata(tmp_path):
     assert rises["p2"] == pytest.approx([500e-12])
     with pytest.raises(measure.MeasureError, match="fields"):
         measure.phase_edges(path, 1.8, phases=("p0", "p1"))
+
+
+def test_print_order_prints_spacings_in_ps(capsys):
+    measure.print_order(1, [1.25e-9, 1.2e-9, 1.3e-9, 1.25e-9])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines == ["in_order = 1", "spacing01_ps = 1250.000", "spacing12_ps = 1200.000",
+                     "spacing23_ps = 1300.000", "spacing30_ps = 1250.000"]
+
+
+def test_print_order_without_spacings_prints_order_only(capsys):
+    measure.print_order(0, None)
+    assert capsys.readouterr().out.splitlines() == ["in_order = 0"]
+
+
+def test_run_edges_reads_the_run_folder(tmp_path, monkeypatch):
+    time = [i * 1e-10 for i in range(40)]
+    rows = [[t] + [1.8 if (i // 10) % 2 else 0.0 for _ in range(4)] for i, t in enumerate(time)]
+    with open(tmp_path / "p.txt", "w") as handle:
+        for row in rows:
+            handle.write(" ".join(f"{t:.6e} {v:.6e}" for t, v in zip([row[0]] * 4, row[1:])) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    _, rises, falls = measure.run_edges("p.txt")
+    assert len(rises["ph0"]) == 2 and len(falls["ph0"]) == 1
+    assert abs(rises["ph0"][0] - 0.95e-9) < 1e-12
+
+
+def test_run_edges_fails_on_a_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(measure.MeasureError):
+        measure.run_edges("absent.txt")

@@ -30,7 +30,7 @@ Findings
 
 From ``results.rst``: the nominal range covers the 99.9th percentile of the four-lane spread at each corner with 15.8, 9.2 and 13.8 ps to spare at tt, slow_cold and fast_hot, no sample's trimmed skew exceeds 1.5 ps, the largest step over 30 samples is 1.31 ps, and ``trim_step`` at the ss, -20 C, 1.98 V crossing reads at most 1.17 ps over five samples (``runs/crossings``). The trim cell is now the largest stage at tt and slow_cold (39% and 42% of the variance), and the driver at fast_hot (31%).
 
-The range is not covered at one crossing. With ss devices and low R and C, at slow_cold's 1.62 V and -20 C, the range over the five ``trim_step`` samples of ``make crossings`` is 7.1 to 8.6 ps. The ``skew`` bench cannot run there, because the trim procedure has tables at the three corners only, so the spread there is an estimate, not a run: the stage sigmas of slow_cold, which shares the devices, supply and temperature, with the trim stage's scaled by the cell's nominal delay at code 16 (174.6 against 213.7 ps), give a lane sigma of about 2.4 ps and a 99.9th percentile of about 13 ps. The range follows R times C, since the DAC mirrors a V/R current into a MIM-loaded node, while the spread follows the devices. Widening the range alone would take the step with ff devices and high R and C, already 2.0 ps over five samples, past 2.5 ps. The crossing stands on the pending list; no attempt on it is recorded yet.
+The range is not covered at one crossing. With ss devices and low R and C, at slow_cold's 1.62 V and -20 C, the range over the five ``trim_step`` samples of ``make crossings`` is 7.1 to 8.6 ps. The ``skew`` bench cannot run there, because the trim procedure has tables at the three corners only, so the spread there is an estimate, not a run: the stage sigmas of slow_cold, which shares the devices, supply and temperature, with the trim stage's scaled by the cell's nominal delay at code 16 (174.6 against 213.7 ps), give a lane sigma of about 2.4 ps and a 99.9th percentile of about 13 ps. The range follows R times C, since the DAC mirrors a V/R current into a MIM-loaded node, while the spread follows the devices. Widening the range alone would take the step with ff devices and high R and C, already 2.0 ps over five samples, past 2.5 ps. A reference current set by a switched capacitor at the reference frequency would make the range follow neither R nor C, but that replaces the V/R reference of the plan (Design review, case 6) and is not attempted here. The crossing stands on the pending list; no attempt on it is recorded yet.
 
 .. include:: results.rst
 
