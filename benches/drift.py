@@ -9,7 +9,7 @@ TEMPERATURES = (-20, 105)
 
 def bench():
     # trimmed from the table of this process at the trim condition with one refinement,
-    # so the seven transients stay under 4 CPU minutes
+    # which keeps a run to seven transients
     macro = Macro("drift")
     table = macro.table(TRIM_VDD, TRIM_TEMP)
     _, codes, trimmed = macro.trim(table, refinements=1, vdd=TRIM_VDD, temp=TRIM_TEMP)

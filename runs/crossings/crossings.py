@@ -80,10 +80,18 @@ def main():
     arguments = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
 
-    chosen = [(block, bench) for block, bench in BENCHES if not arguments.bench or bench in arguments.bench]
-    cases = [(block, bench, crossing) for block, bench in chosen for crossing in CROSSINGS]
+    # benches left out of a run keep their last runs in build/crossings, and the record holds them all
+    unknown = sorted(set(arguments.bench) - {bench for _, bench in BENCHES})
+    if unknown:
+        print(f"error: no crossing bench {', '.join(unknown)}", file=sys.stderr)
+        return 1
+    cases = [(block, bench, crossing) for block, bench in BENCHES for crossing in CROSSINGS]
+
+    def skipped(bench):
+        return arguments.skip_runs or bool(arguments.bench) and bench not in arguments.bench
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(lambda case: run(*case[1:], arguments.skip_runs), cases))
+        results = list(pool.map(lambda case: run(*case[1:], skipped(case[1])), cases))
 
     rows, failures = [], 0
     for (block, bench, crossing), (table, code) in zip(cases, results):

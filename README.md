@@ -20,27 +20,29 @@ bias: constant-gm with start-up (comparators, servo) and a V/R reference (trim D
 
 ## Results
 
-The table below gives the worst figure of each row at each corner from the CI run of commit b70d0bf on 2026-12-23 (`.ci/run` on a fresh clone). Every figure comes from ngspice on schematic netlists: the core, the lanes and every other block are simulated from their xschem schematics with estimated wire loads, since nothing is drawn yet. No figure comes from the model or from an extracted layout. The skew and trim rows are worst cases over five fixed-seed mismatch samples, drift over three. `seed_race` and `servo_ripple` are the project's own rows; the others are the specification's.
+The tables below give the worst figure of each row at each corner from the CI run of commit CICOMMIT on 2026-12-23 (`.ci/run` on a fresh clone). Whole-macro rows run with the core extracted and the lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. No figure comes from the model. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race` and `servo_ripple` are the project's own rows; the others are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | `function_typical` | ≥ 1 | 1 | – | – | met |
 | `function` | ≥ 1 | 1 | 1 | 1 | met |
-| `duty_low` | ≤ 27 % | 19.2 | 23.7 | 15.6 | met |
-| `duty_high` | ≥ 45 % | 53.5 | 58.2 | 47.8 | met |
-| `duty_monotonic` | ≥ 0.01 % | 1.56 | 1.50 | 1.49 | met |
-| `skew_trimmed` | ≤ 3 ps | 0.59 | 0.85 | 1.36 | met |
-| `skew_trimmed_stretch` | ≤ 1.5 ps | 0.59 | 0.85 | 1.36 | stretch, printed only |
-| `skew_untrimmed` | printed, ps | 7.76 | 10.8 | 5.04 | stretch, printed only |
-| `skew_drift` | ≤ 10 ps | 4.65 | 4.62 | 3.14 | met |
-| `trim_range` | ≥ 0 ps | 7.49 | 15.1 | 1.62 | met |
-| `trim_step` | ≤ 2.5 ps | 1.27 | 1.49 | 1.00 | met |
-| `jitter` | ≤ 600 fs | 144 | 188 | 209 | met |
-| `jitter_stretch` | ≤ 200 fs | 144 | 188 | 209 | stretch, printed only |
-| `power` | ≤ 5 mW | 3.63 | – | – | met |
-| `servo_lock` | ≤ 5 us | 0.66 | 1.74 | 0.33 | met |
-| `bias_loop` | ≥ 45 deg | 64.7 | 68.6 | 62.7 | met |
-| `bias_startup` | ≤ 5 us | 1.16 | 1.82 | 1.02 | met |
+| `duty_low` | ≤ 27 % | 20.0 | 24.9 | 16.1 | met |
+| `duty_high` | ≥ 45 % | 54.2 | 59.4 | 48.3 | met |
+| `duty_monotonic` | ≥ 0.01 % | 1.55 | 1.48 | 1.44 | met |
+| `skew_trimmed` | ≤ 3 ps | 0.39 | 0.48 | 0.45 | met |
+| `skew_trimmed_stretch` | ≤ 1.5 ps | 0.39 | 0.48 | 0.45 | stretch, printed only |
+| `skew_untrimmed` | printed, ps | 3.81 | 6.86 | 2.60 | printed only |
+| `skew_drift` | ≤ 10 ps | 3.30 | 2.91 | 2.87 | met |
+| `trim_range` | ≥ 0 ps | 19.4 | 16.1 | 15.7 | met |
+| `trim_step` | ≤ 2.5 ps | 1.13 | 1.11 | 1.31 | met |
+| `jitter` | ≤ 600 fs | 114 | 166 | 175 | met |
+| `jitter_stretch` | ≤ 200 fs | 114 | 166 | 175 | stretch, printed only |
+| `power` | ≤ 5 mW | 4.13 | – | – | met |
+| `servo_lock` | ≤ 5 us | 0.66 | 2.08 | 0.30 | met |
+| `bias_loop` | ≥ 45 deg | 64.9 | 68.7 | 62.9 | met |
+| `bias_startup` | ≤ 5 us | 1.13 | 1.75 | 1.02 | met |
+| `seed_race` | ≥ 1 | 1 | 1 | 1 | met |
+| `servo_ripple` | ≤ 0.2 % | 0.168 | 0.195 | 0.120 | met |
 | `model_agreement` | ≤ 50 ps | – | – | – | open: not built |
 | `sequencer_bench` | ≤ 0 | – | – | – | open: not built |
 | `sequencer_cases` | ≥ 6 | – | – | – | open: not built |
@@ -48,10 +50,18 @@ The table below gives the worst figure of each row at each corner from the CI ru
 | `flow_setup` | ≥ 0 ns | – | – | – | open: not built |
 | `flow_hold` | ≥ 0 ns | – | – | – | open: not built |
 | `flow_violations` | ≤ 0 | – | – | – | open: not built |
-| `seed_race` | ≥ 1 | 1 | 1 | 1 | met |
-| `servo_ripple` | ≤ 0.2 % | 0.143 | 0.216 | 0.116 | open, on the pending list |
 
-Rows marked open are on the pending list (`signoff/pending`), which CI prints. The model, the sequencer and the drawn core are not built yet. `jitter` is an estimate from `.noise` by the noise-charge method, since ngspice has no periodic noise analysis. The mismatch samples of this run differ from those of the CI run of commit 49705ae, although only the servo's pump changed between the two, and no pump change moves a rising edge at the operating point. The likely cause, not checked further, is that mismatch is drawn device by device in netlist order, so a changed cell draws new samples. In that earlier run one sample at slow_cold spread its lanes by 26 ps untrimmed and trimmed only to 3.87 ps, and one at fast_hot spread 8.6 ps against 6.7 ps of trim range (Design failures, section Trim cell). Five samples a corner are too few to rule such lanes out.
+The drawn core (`signoff/tqp_core.toml`, same CI run) signs off with `SIGNOFF PASS`: KLayout and Magic DRC find no violation, LVS matches 146 devices and 18 ports, the core is 7338.8 µm² (151.16 by 48.55 µm, the bounding box of the built GDS) with 678.8 fF of extracted wiring, and the planted layout fault is caught by LVS. Its bench, on the extracted layout without mismatch, loads each phase as the plan says:
+
+| Corner | `core_function` | p0 to p1 (ps) | p1 to p2 (ps) | p2 to p3 (ps) | p3 to p0 (ps) |
+|---|---|---|---|---|---|
+| tt | 1 | 1250.034 | 1249.960 | 1249.951 | 1250.084 |
+| slow_cold | 1 | 1249.832 | 1250.146 | 1249.654 | 1250.251 |
+| fast_hot | 1 | 1249.994 | 1250.019 | 1249.940 | 1250.072 |
+
+The four paths match within 0.13 ps at tt, against 0.2 ps asked of the drawing.
+
+Rows marked open are on the pending list (`signoff/pending`), which CI prints, as are the parts not built yet (the model, the sequencer and its flow, the datasheet and their faults) and one figure met at every corner but not at a crossing: the trim range with ss devices and low R and C (`runs/crossings`, `runs/mismatch`). The servo's ripple meets 0.2% at the three corners but not at two crossings (`runs/crossings`, `runs/servo_ripple`). `jitter` is an estimate from `.noise` by the noise-charge method, since ngspice has no periodic noise analysis. Mismatch is drawn device by device in netlist order, so any changed cell draws new samples for CI; the 30-sample records of `runs/mismatch` bound the spread that five samples cannot.
 
 ## Use
 
