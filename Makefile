@@ -46,7 +46,9 @@ test: netlists unit signoff
 unit:
 	python3 -m pytest -q tests
 
+# the open items, printed before the verdicts so that every run shows them
 signoff: netlists layout
+	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done

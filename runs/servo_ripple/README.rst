@@ -28,4 +28,4 @@ Crossings
    ``make crossings`` ran the ``servo`` bench at the four crossings of the ranges (``runs/crossings``). The ripple was 0.143% with ss devices at 1.98 V and -20 C and 0.086% with ff devices and high R and C, within the row, but 0.314% with ff devices at 1.62 V and 105 C and 0.456% with ss devices and low R and C. Lock stayed within 1.29 us. No change to the servo was made for them, so they stand with slow_cold on the pending list.
 
 Final netlists
-   After the lane's trim cell and driver and the trim branch of the bias block were changed for the corners (``runs/mismatch``), with the servo itself unchanged, the CI run of commit CICOMMIT read 0.168, 0.195 and 0.120% at tt, slow_cold and fast_hot, so the row is met at every corner and left the pending list. The difference at slow_cold, 0.216 to 0.195%, comes from the lane that the bench runs on the slope line; it was not traced further. ``make crossings`` on the same netlists still reads 0.314% with ff devices at 1.62 V and 105 C and 0.456% with ss devices and low R and C. Those two crossings stand on the pending list under their own key.
+   After the lane's trim cell and driver and the trim branch of the bias block were changed for the corners (``runs/mismatch``), with the servo itself unchanged, the CI run of commit 6f25bad read 0.168, 0.195 and 0.120% at tt, slow_cold and fast_hot, so the row is met at every corner and left the pending list. The difference at slow_cold, 0.216 to 0.195%, comes from the lane that the bench runs on the slope line; it was not traced further. ``make crossings`` on the same netlists still reads 0.314% with ff devices at 1.62 V and 105 C and 0.456% with ss devices and low R and C. Those two crossings stand on the pending list under their own key.

@@ -20,7 +20,7 @@ bias: constant-gm with start-up (comparators, servo) and a V/R reference (trim D
 
 ## Results
 
-The tables below give the worst figure of each row at each corner from the CI run of commit CICOMMIT on 2026-12-23 (`.ci/run` on a fresh clone). Whole-macro rows run with the core extracted and the lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. No figure comes from the model. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race` and `servo_ripple` are the project's own rows; the others are the specification's.
+The tables below give the worst figure of each row at each corner from the CI run of commit 6f25bad on 2026-12-23 (`.ci/run` on a fresh clone). Whole-macro rows run with the core extracted and the lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. No figure comes from the model. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race` and `servo_ripple` are the project's own rows; the others are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -78,7 +78,7 @@ Rows marked open are on the pending list (`signoff/pending`), which CI prints, a
 
 The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, Magic, ngspice 45, Python 3 with pytest, and `signoff`, the sign-off command of this flow. `signoff run` judges every row at every corner and ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `.ci/run` installs what is missing (Debian's `make` and `python3-venv`, pytest from PyPI into `build/venv`) and runs `make test`. It passes with an empty `HOME`.
 
-Whole-macro benches start the slope servo from its preset, which is not the locked slope: at tt the preset gives about 0.9 V/ns where the servo locks at 0.61 V/ns, and no open-loop preset follows the locked slope over the corners. The slope moves only falling edges, so the rising-edge rows (`function`, `skew_*`, `trim_range`, `skew_drift`, `jitter`) are not affected. The duty cycle at the locked slope is the `duty` bench's, which runs the servo to lock. The `power` bench finds by measurement the `vref` at which the mean duty cycle of the four phases is 37.5%, and fails when it ends more than 1% away.
+Whole-macro benches start the slope servo from its preset, which is not the locked slope: at tt the `power` bench needs `vref` at 1.249 V for 37.5% duty, where the locked servo gives 36.9% at 0.8 V, with a slope of 0.61 V/ns at lock (`duty` bench), both in the CI run of commit 6f25bad; the preset slope is therefore about 1.5 times the locked one, and no open-loop preset follows the locked slope over the corners. The slope moves only falling edges, so the rising-edge rows (`function`, `skew_*`, `trim_range`, `skew_drift`, `jitter`) are not affected. The duty cycle at the locked slope is the `duty` bench's, which runs the servo to lock. The `power` bench finds by measurement the `vref` at which the mean duty cycle of the four phases is 37.5%, and fails when it ends more than 1% away.
 
 ## Pins
 
@@ -123,21 +123,20 @@ The edges file has the columns `phase`, `edge_ps` and `code`, in any row order.
 
 ## CPU time
 
-CPU minutes are the summed run times of the single-threaded ngspice runs of each bench in the CI run of commit b70d0bf, taken from the file times of each run folder, on 8 cores shared by all runs. Plan is the budget of the plan. The whole of `.ci/run` took 20 min 38 s of wall time and 115 CPU minutes, netlisting and the project's tests included. A `skew` run took 1.7 CPU minutes and a `drift` run 2.8. `servo` runs one lane on the slope line and locks from each rail over 1.2 and 2.5 us, which is why it exceeds its plan.
+CPU minutes are the summed run times of the single-threaded ngspice runs of each bench in the CI run of commit 6f25bad, taken from the file times of each run folder, on 8 cores shared by all runs. Plan is the budget of the plan. The whole of `.ci/run` took 22 min 0 s of wall time on 8 cores, netlisting, the core's layout, the project's tests and both configurations included. A `skew` run took 66 to 175 s of ngspice CPU and a `drift` run 213 to 285 s, as the command benches print: `drift` is over the plan's 4 CPU minutes a run, and its 9 runs over the plan's 35 minutes, since the options were tightened for edge accuracy (reltol 1e-4 and a 10 ps step, `runs/mismatch`) and the core is extracted. `servo` runs one lane on the slope line and locks from each rail over 1.2 and 2.5 us, which is why it exceeds its plan.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `phases` | 3 | 2.2 | 5 |
-| `seed_race` | 3 | 3.7 | – |
-| `duty` | 3 | 10.0 | 8 |
-| `servo` | 3 | 27.0 | 5 |
-| `trim_step` | 15 | 16.2 | 8 |
-| `skew` | 15 | 24.8 | 45 |
-| `drift` | 9 | 25.4 | 35 |
-| `jitter` | 3 | 1.7 | 3 |
-| `power` | 1 | 0.8 | 2 |
-| `startup` | 3 | 0.9 | 3 (with bias_loop) |
-| `bias_loop` | 3 | 0.5 | 3 (with startup) |
-| all benches | | 113.2 | |
-
-
+| `phases` | 3 | 1.8 | 5 |
+| `seed_race` | 3 | 2.0 | – |
+| `duty` | 3 | 8.6 | 8 |
+| `servo` | 3 | 22.7 | 5 |
+| `trim_step` | 15 | 14.2 | 8 |
+| `skew` | 15 | 32.5 | 45 |
+| `drift` | 9 | 36.9 | 35 |
+| `jitter` | 3 | 1.6 | 3 |
+| `power` | 1 | 1.8 | 2 |
+| `startup` | 3 | 0.5 | 3 (with bias_loop) |
+| `bias_loop` | 3 | 0.3 | 3 (with startup) |
+| `core` (drawn core) | 3 | 3.1 | – |
+| all benches | | 126.0 | |
