@@ -20,7 +20,7 @@ bias: constant-gm with start-up (comparators, servo) and a V/R reference (trim D
 
 ## Results
 
-The tables below give the worst figure of each row at each corner from the CI run of commit 6f25bad on 2026-12-23 (`.ci/run` on a fresh clone). Whole-macro rows run with the core extracted and the lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. No figure comes from the model. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race` and `servo_ripple` are the project's own rows; the others are the specification's.
+The tables below give the worst figure of each row at each corner from the CI run of commit 6f25bad on 2026-12-23 (`.ci/run` on a fresh clone). Every whole-macro row here is core extracted, lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. No figure comes from the model. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race` and `servo_ripple` are the project's own rows; the others are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
