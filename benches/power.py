@@ -48,6 +48,8 @@ def bench():
                 raise SpiceError(f"duty does not move with vref between {v0:.3f} and {v1:.3f} V")
             step = (TARGET_PCT - d1) * (v1 - v0) / (d1 - d0)
         vref = min(VREF_RANGE[1], max(VREF_RANGE[0], vref + step))
+    # the last transient's vref, which the duty and the supply current below belong to
+    vref = points[-1][0]
     if abs(mean - TARGET_PCT) > TOLERANCE_PCT:
         raise SpiceError(f"mean duty {mean:.2f}% at vref {vref:.3f} V is more than "
                          f"{TOLERANCE_PCT}% from {TARGET_PCT}% after {len(points)} transients")

@@ -7,7 +7,7 @@ LANES = 4
 
 # a stage runs from the edge of one node to that of the next, in each lane
 STAGES = (("core", None, "p"), ("trim", "p", "set"), ("latch", "set", "q"), ("driver", "q", "ph"))
-NODES = ("p", "set", "q", "ph")
+NODES = tuple(end for _, _, end in STAGES)
 
 
 class StageError(Exception):
