@@ -9,9 +9,9 @@ JOBS ?= 8
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tqp_core.spice
 
-.PHONY: all netlists layout layout-png test unit signoff tables crossings mismatch accuracy clean
+.PHONY: all netlists layout layout-png cosim test unit signoff tables crossings mismatch accuracy flow sweep plots clean
 
-all: netlists layout
+all: netlists layout cosim
 	$(SIGNOFF) sim signoff/tubquadphase.toml phases --corner tt
 
 netlists: $(NETLISTS)
@@ -41,13 +41,20 @@ layout-png: build/layout/tqp_core.gds
 	klayout -zz -r layout/tqp_core_png.py -rd gds=$< -rd png=doc/tqp_core.png \
 	  -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
+# the sequencer as the phases bench runs it through d_cosim, with its waits cut short
+cosim: build/cosim/tqp_sequencer.vvp
+
+build/cosim/tqp_sequencer.vvp: rtl/tqp_sequencer.sv benches/sequencer_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
 test: netlists unit signoff
 
 unit:
 	python3 -m pytest -q tests
 
 # the open items, printed before the verdicts so that every run shows them
-signoff: netlists layout
+signoff: netlists layout cosim
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
 	@for config in $(CONFIGS); do \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -69,3 +76,20 @@ mismatch: netlists layout
 
 accuracy: netlists layout
 	python3 runs/mismatch/accuracy.py
+
+# the datasheet's plots, from the duty bench at three corners and the phases and servo benches at tt
+plots: netlists layout cosim layout-png
+	$(SIGNOFF) sim signoff/tubquadphase.toml duty --out build/plots/duty -j 3
+	$(SIGNOFF) sim signoff/tubquadphase.toml phases --corner tt --out build/plots/phases
+	$(SIGNOFF) sim signoff/tubquadphase.toml servo --corner tt --out build/plots/servo
+	test -x build/venv/bin/python || python3 -m venv --system-site-packages build/venv
+	build/venv/bin/pip install -q matplotlib
+	build/venv/bin/python doc/plots.py build/plots
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh flow/flow.tcl
+
+# the trim procedure on the model over mismatch draws, with sigmas fitted to runs/mismatch
+sweep:
+	python3 runs/sweep/sweep.py

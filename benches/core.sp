@@ -41,7 +41,7 @@ cseed3 seed3 0 8f
 
 xdut ref_clk rst_s load_s seed0 seed1 seed2 seed3 clks p0 p1 p2 p3 tap0 tap1 tap2 tap3 vdd_m 0 tqp_core
 
-* sync block: clks clocks nine flip-flops and the four snapshot flip-flops, which sample the taps;
+* sync block: clks clocks ten flip-flops and the four snapshot flip-flops, which sample the taps;
 * their enable is held high, the heavier of the two loads that a tap sees
 xj0 clks 0 j0 j0b vdd_m 0 tqp_tspc
 xj1 clks 0 j1 j1b vdd_m 0 tqp_tspc
@@ -52,6 +52,7 @@ xr2 clks 0 r2 r2b vdd_m 0 tqp_tspc
 xl1 clks 0 l1 l1b vdd_m 0 tqp_tspc
 xl2 clks 0 l2 l2b vdd_m 0 tqp_tspc
 xl3 clks 0 l3 l3b vdd_m 0 tqp_tspc
+xc clks 0 c cb vdd_m 0 tqp_tspc
 xs0 clks tap0 vdd_m snap0 snapb0 vdd_m 0 tqp_tspc_hold
 xs1 clks tap1 vdd_m snap1 snapb1 vdd_m 0 tqp_tspc_hold
 xs2 clks tap2 vdd_m snap2 snapb2 vdd_m 0 tqp_tspc_hold

@@ -31,6 +31,7 @@ BODY = """
 .param vref_0=0.8 vref_1=0.8 vref_2=0.8 vref_3=0.8
 .include {root}/spice/tubquadphase.spice
 .include {root}/benches/macro_harness.spice
+.include {root}/benches/controls_pwl.spice
 .options reltol={reltol}
 .tran {step}p {stop}n
 """

@@ -6,6 +6,7 @@ seed load and ring reset one reference cycle apart
 .param vref_0=0.8 vref_1=0.8 vref_2=0.8 vref_3=0.8
 .include spice/tubquadphase.spice
 .include benches/macro_harness.spice
+.include benches/controls_pwl.spice
 
 .tran 20p 19n
 .control

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had the requirements and the plan only. It was read again later, once for the sequencing of the reset and the servo's step sizes (cases 9 and 10) and once for the model, the sequencer, the core layout and the mismatch campaign (cases 11 to 15). Each fault below was shown with a concrete case. The table keeps the case, its severity, what was done and what covers it now. Findings 5, 7, 11, 12, 14 and 15 concern the model and the sequencer, which are not built yet. Their fixes are written into the pending rows of those parts, where the rows stand too.
+The plan was reviewed before design work by readers who had the requirements and the plan only. It was read again later, once for the sequencing of the reset and the servo's step sizes (cases 9 and 10) and once for the model, the sequencer, the core layout and the mismatch campaign (cases 11 to 15). Each fault below was shown with a concrete case. The table keeps the case, its severity, what was done and what covers it now. Findings 5, 7 and 11 to 15 concern the model, the sequencer and the mismatch campaign, and are covered by the benches named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 5
      - A single fixed delay in the model cannot follow the comparator, whose delay moves by 70 to 95 ps across 0.3 to 1.3 V as its input pairs hand over.
      - high
-     - The model is to take t_d(vref) as a table of at least five points and S from the locked servo at the same corner. The model is not built yet.
-     - ``model_agreement`` is on the pending list.
+     - The model takes t_d(vref) as a table of five points (0.30 to 1.30 V) and S from the servo's own ramp once locked, both from one transient of the servo and a lane at the bench's corner.
+     - ``model_agreement`` at three corners.
    * - 6
      - A trim DAC on the constant-gm current with a base of 50 units gives a 2.7 ps first step at slow_cold and 3.4 ps at ss, -20 C and 1.98 V.
      - high
@@ -45,8 +45,8 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 7
      - The zero-token snapshots taken while the ring is in reset reach the checker after the seed, so every reseed starts the next one and ``ready`` never rises.
      - high
-     - The sequencer is to discard snapshots for three slow cycles after any reset or seed and clear its bad count then. The sequencer is not built yet.
-     - The sequencer rows are on the pending list.
+     - The sequencer discards synchronised snapshots for three clk100 cycles after any reset or seed and clears its bad count and good-word count then.
+     - The ``sequencer`` bench seeds each of the four start phases and counts a failure for any reseed after a clean seed, and a case checks that the words seen during the discard window are not judged.
    * - 8
      - The 800 MHz paths in standard cells need 1.3 to 1.5 ns at the slow corner, so ``seed_load`` lands in the TSPC sampling window and stages can resolve to zero or two tokens.
      - high
@@ -55,8 +55,8 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 9
      - ``ring_rst`` and ``seed_load`` pass separate synchronisers. When the sequencer lowers the reset and raises the load on one clk100 edge, a reference edge can fall between them, so the synchronised load arrives one cycle before the synchronised reset is released. A reset that clears the ring in that cycle loses the fresh token, and since clk100 is locked to the reference the same timing repeats on every reseed.
      - high
-     - In each ring stage the load takes priority over the reset, and the sync block holds the synchronised load on while the synchronised reset is still high. A reset released after the load therefore cannot clear the token. At slow_cold a one-cycle skew of the pins became two cycles after the synchronisers, so priority alone was not enough. The sequencer is also to lower ``ring_rst`` at least one clk100 cycle before it raises ``seed_load``, with ``seed_sel`` already stable.
-     - ``seed_race`` releases the reset one reference cycle after the load and one before it, at every corner. The planted fault ``load_not_held_by_reset``, which ties the hold term low, must fail it.
+     - In each ring stage the load takes priority over the reset, and the sync block holds the synchronised load on while the synchronised reset is still high. A reset released after the load therefore cannot clear the token. At slow_cold a one-cycle skew of the pins became two cycles after the synchronisers, so priority alone was not enough. The sequencer also lowers ``ring_rst`` and sets ``seed_sel`` one clk100 cycle before it raises ``seed_load``.
+     - ``seed_race`` releases the reset one reference cycle after the load and one before it, at every corner. The planted fault ``load_not_held_by_reset``, which ties the hold term low, must fail it. The ``sequencer`` bench skews ``ring_rst`` against ``seed_load`` by one reference cycle each way at the model's pins, and ``phases`` runs the sequencer itself through d_cosim at every corner.
    * - 10
      - A slope servo with one step size cannot lock in 5 us and also hold its ripple to 0.2%: with gm/I of about 9 per volt on the ramp sources, a 0.2% ripple allows steps of about 0.2 mV, and a gate line preset at a rail must move about 1 V.
      - high
@@ -65,25 +65,25 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 11
      - The model's falling edge was the rising edge plus t_d(vref) + vref/S with t_d from the comparator and latch alone, while ``model_agreement`` is judged at ``ph``. The driver's two stages into the serializer load take about 100 ps at tt, so the model reads that much early against a 50 ps limit.
      - high
-     - The model is to carry a delay from the trim output to ``ph`` rising with the serializer load, and to take t_d(vref) from ``ph`` rising to ``ph`` falling in a lane transient with the driver and its load. The compared values of ``vref`` lie between the table's points and are simulated in separate runs. The model is not built yet, and the rule stands in its pending row.
-     - ``model_agreement`` at three values of ``vref`` at each corner, on the pending list.
+     - The model carries a delay from the trim output to ``ph`` rising with the serializer load, and takes t_d(vref) from ``ph`` rising to ``ph`` falling in a lane transient with the driver and its load. The compared values of ``vref`` (0.425, 0.675 and 1.175 V) lie between the table's points and are simulated in a separate run, whose servo starts from the hold voltage locked in the first.
+     - ``model_agreement`` at three values of ``vref`` at each corner. The planted fault ``lane_trim_output_loaded`` must fail it.
    * - 12
      - Model lanes made of the nominal trim table plus a constant offset always find their predicted code, so the model's trimmed skew cannot exceed half a nominal step (0.4 ps at fast_hot) where the transistor samples reach 1.36 ps. Sweeps would understate the tail three times.
      - medium
-     - Each model lane is to build its table from per-bit current errors (base, units, MSB) fitted to the ``trim_step`` samples, and the model is used for sweeps only once it reproduces the largest step and the trimmed skew of the 30-sample transistor runs. The model is not built yet, and the rule stands in its pending row.
-     - ``make mismatch`` records the transistor figures that the model must reproduce (``runs/mismatch``). The sweep is on the pending list.
+     - Each model lane builds its table from per-bit current errors (base, units, MSB), fitted to the largest step of the 30 ``trim_step`` samples and the trim stage's sigma of the 30 ``skew`` samples. The model reproduces the largest step and the lane sigma at every corner, and the trimmed skew at slow_cold, but trims 30% better than the transistors at tt and fast_hot, so its trimmed-skew tail is not used as a bound there.
+     - ``make sweep`` over 5000 draws a corner compares model and transistor figures (``runs/sweep``).
    * - 13
      - A trim range that only just covers the widest of 30 samples fails ``trim_range`` on about one netlist change in three, because CI's five samples are drawn anew whenever the netlist changes. At ff the range also fell from 10.57 ps at 1.8 V and 27 C to 6.66 ps at 1.98 V and 105 C, so the DAC added drift in proportion to the spread.
      - high
      - The largest contributor was cut first: the driver's first stage now pulls down through a 3 um device, which took its lane sigma at tt from 2.40 ps over 15 samples to 0.68 ps over the 30 of ``make mismatch``. The trim cell was then redrawn so that its range and step scale together: a short base device and a pass finger per DAC unit keep the switched channel charge from setting the range. Over 30 samples on the extracted core (``make mismatch``) the lane sigma is 1.40, 2.59 and 0.84 ps at tt, slow_cold and fast_hot, the 99.9th percentile of the spread 7.4, 13.8 and 4.4 ps against nominal ranges of 23.3, 23.0 and 18.3 ps, the largest step 1.31 ps, and drift on the widest samples at most 5.6 ps. With ss devices and low R and C the range is 7.1 to 8.6 ps (``make crossings``, five samples), short of the spread estimated there; that crossing is on the pending list.
-     - ``make mismatch`` records the per-lane sigma, the 99.9th percentile of the four-lane spread against the range, each stage's share, the trimmed skew, the step and drift on the widest samples at each corner (``runs/mismatch``). The model sweep that is to confirm the percentile is on the pending list.
+     - ``make mismatch`` records the per-lane sigma, the 99.9th percentile of the four-lane spread against the range, each stage's share, the trimmed skew, the step and drift on the widest samples at each corner (``runs/mismatch``). ``make sweep`` gives 7.5, 14.3 and 4.6 ps at the 99.9th percentile from the model, with 15.7, 8.7 and 13.7 ps of range to spare.
    * - 14
      - The ``clk100`` divider is a dynamic Johnson counter that corrects itself over a few cycles. After the reference stops, states such as 0100 or 1010 give two ``clk100`` rising edges 2.5 ns apart on restart, so a sequencer state bit can take a wrong value.
      - medium
-     - ``clk100`` is to be held low until the divider is in a legal state, and the sequencer's state machine is to leave every unused code. Both come with the sequencer, and the rule stands in its pending row.
-     - A transistor run of the sync block from each illegal state and a stopped and restarted reference in the sequencer bench, on the pending list.
+     - ``clk100`` comes from a flip-flop of its own that rises only on the counter's step from 1110 to 1111, so it is low in every illegal state and never rises twice within eight reference cycles. Every unused state code of the sequencer leads back to the ring reset and counts as a reseed.
+     - ``sync_restart`` starts the sync block from each of the eight illegal states at every corner. The ``sequencer`` bench stops and restarts the reference with the model's divider in an illegal state, and forces an unused state code.
    * - 15
      - The sequencer bench runs once, at no corner, against the model, whose parameters come only from the model bench's block simulations at a corner. The bench would either run on delays that no simulation made or rerun the transistor blocks, some 3 CPU minutes outside its budget.
      - medium
-     - The model is to be split into a logic part with no analog parameter (divider, ring, synchronisers, snapshot, load hold), which the sequencer bench uses alone, and an edge part that takes the tables. The model fault's runs at three corners are to be counted in the CPU table. Not built yet, and the rule stands in the pending rows of the model and the sequencer.
-     - The sequencer rows and the model fault, on the pending list.
+     - The model is split into a logic part with no analog parameter (divider, ring, synchronisers, snapshot, load hold), which the sequencer bench uses alone, and an edge part that takes the parameters of the model bench.
+     - The ``sequencer`` bench compiles the logic part alone. The README's CPU table lists the runs of the model fault.

@@ -78,6 +78,9 @@ TSPC output glitch at fast_hot
 Seed lost behind the drawn control wires
    With the core extracted, ``load_s`` carries 41 fF of wire and ``rst_s`` 32 fF, against 11 fF of estimate, and the ring lost its seed at slow_cold and with ss devices and low passives (``phases``, core extracted). The load first rose too late for the ring flip-flops' setup. Once the control buffer was widened to 10 and 5 um the token was lost one cycle later instead, because the end of the load pulse reached the ring stages' shift gate too late for the next edge. From the sync flip-flop's clock edge, the flip-flop, its inverter, the OA21 gate and the buffer took 560 ps, the ring stage's shift gate and seed mux another 370 ps, and the second stage's flip-flop node crossed half supply only 55 ps before the clock. Faster gates after the last flip-flop gained nothing, and over 30 mismatch samples 6 still lost the token at slow_cold (``make mismatch``, first run). The load is now formed a cycle early from l1, l2 and r1 and registered in its own flip-flop, which replaces the third load flip-flop and gives exactly the same pulse, so only that flip-flop and the control buffer follow the clock edge. The node now crosses 284 ps before the clock at slow_cold (a trace of the ``phases`` run, core extracted).
 
+clk100 rising twice after a stopped reference
+   ``clk100`` was the Johnson counter's last bit. The counter corrects itself through the OA21 on j1's input, but a stopped reference lets its dynamic nodes decay into any of the eight illegal states, and from those j3 rose twice within a few cycles, as close as 1.99 reference cycles apart (``sync_restart`` at tt on the previous block). The sequencer is timed at 10 ns. ``clk100`` now comes from a flip-flop of its own that rises only on the step from 1110 to 1111 and holds through the rest of the high half, so it is low in every illegal state and rises at most once in eight cycles. Its input, two gates deep, settles 206 ps before the clock edge at slow_cold in the worst illegal step (0110 to 1011) and 352 ps in the legal cycle, so the block still works with a 1.15 ns reference period there and fails at 1.10 ns.
+
 Slope servo
 -----------
 

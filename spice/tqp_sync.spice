@@ -7,13 +7,33 @@ xd1 j1 j3b j0 d1 vdd vss tqp_oa21
 xj1 clks d1 j1 j1b vdd vss tqp_tspc
 xj2 clks j1 j2 j2b vdd vss tqp_tspc
 xj3 clks j2 j3 j3b vdd vss tqp_tspc
-cj0 j0 vss 5f
-cj1 j1 vss 5f
-cj2 j2 vss 5f
+cj0 j0 vss 6.5f
+cj1 j1 vss 6.5f
+cj2 j2 vss 6.5f
 cj3 j3 vss 6.5f
+cj0b j0b vss 3.5f
+cj3b j3b vss 5f
+
+* clk100 flip-flop
+* The counter's nodes decay while the reference is stopped, and from an illegal state j3
+* can rise twice a few cycles apart. c equals j3 in the legal cycle but is set only from
+* 1110 and held only through 1111, 0111 and 0011 (j0j1j2j3), so it is low after the first
+* edge from any illegal state and rises once in eight cycles. As j2 and (j1 or not j0) and
+* ((c and j3) or (j0 and not j3)) it takes two gates. The latest settling of dc is in the
+* illegal step 0110 to 1011, where cs pulses until j3b falls and cq falls after j0b.
+xcq j1 j0b j2 cq vdd vss tqp_oa21
+xcs j0 j3b cs vdd vss tqp_and2
+xch c j3 ch vdd vss tqp_and2
+xdc ch cs cq dc vdd vss tqp_oa21
+xc clks dc c cb vdd vss tqp_tspc
+cc c vss 5f
+ccq cq vss 3.5f
+ccs cs vss 3.5f
+cch ch vss 3.5f
+cdc dc vss 3.5f
 
 * clk100 to the sequencer
-xc1 j3 c1 vdd vss tqp_inv
+xc1 c c1 vdd vss tqp_inv
 xc2 c1 clk100 vdd vss tqp_inv
 
 * snapshot enable in state 0001, so snap moves on the falling edge of clk100

@@ -75,37 +75,20 @@ Rows marked open are on the pending list (`signoff/pending`), which CI prints, a
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges and writes `runs/crossings/README.rst` |
 | `make mismatch` | runs `skew` and `trim_step` over 30 mismatch samples at each corner, then `drift` on the widest, and writes `runs/mismatch/results.rst` |
 | `make accuracy` | reruns one `skew` sample and the trim table at tt with tight tolerances and writes `runs/mismatch/accuracy.rst` |
+| `make cosim` | compiles the sequencer, with its waits cut short, for the `phases` bench's d_cosim instance |
+| `make flow` | runs the sequencer through the stock OpenROAD flow on sky130hd and prints its slacks and violations |
+| `make sweep` | runs the trim procedure on the model over 5000 mismatch draws a corner and writes `runs/sweep/README.rst` |
+| `make plots` | runs `duty` at three corners and `phases` and `servo` at tt, and rewrites the datasheet's plots in `doc/` |
 
-The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, Magic, ngspice 45, Python 3 with pytest, and `signoff`, the sign-off command of this flow. `signoff run` judges every row at every corner and ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `.ci/run` installs what is missing (Debian's `make` and `python3-venv`, pytest from PyPI into `build/venv`) and runs `make test`. It passes with an empty `HOME`.
+The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, Magic, ngspice 45 with its d_cosim code model and Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command of this flow. `signoff run` judges every row at every corner and ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `.ci/run` installs what is missing (Debian's `make`, `python3-venv` and `tcl`, pytest from PyPI into `build/venv`) and runs `make test`. It passes with an empty `HOME`.
 
 Whole-macro benches start the slope servo from its preset, which is not the locked slope: at tt the `power` bench needs `vref` at 1.249 V for 37.5% duty, where the locked servo gives 36.9% at 0.8 V, with a slope of 0.61 V/ns at lock (`duty` bench), both in the CI run of commit 6f25bad; the preset slope is therefore about 1.5 times the locked one, and no open-loop preset follows the locked slope over the corners. The slope moves only falling edges, so the rising-edge rows (`function`, `skew_*`, `trim_range`, `skew_drift`, `jitter`) are not affected. The duty cycle at the locked slope is the `duty` bench's, which runs the servo to lock. The `power` bench finds by measurement the `vref` at which the mean duty cycle of the four phases is 37.5%, and fails when it ends more than 1% away.
 
-## Pins
+## Datasheet
 
-| Pin | Direction | Function |
-|---|---|---|
-| `vdd`, `vss` | supply | 1.62 V to 1.98 V |
-| `ref_clk` | input | 800 MHz reference, rail to rail |
-| `ring_rst` | input | clears the ring while high, synchronised inside; also presets the slope servo and holds its pump off |
-| `seed_load` | input | its synchronised rising edge loads the one-hot pattern of `seed_sel`; the load is held while the synchronised reset is still high |
-| `seed_sel0`, `seed_sel1` | input | stage that receives the token, static around `seed_load` |
-| `clk100` | output | reference divided by eight |
-| `snap0` to `snap3` | output | ring snapshot, new on the falling edge of `clk100` |
-| `trim0_0` to `trim3_4` | input | static 5-bit trim code of each lane (bit 4 is the MSB) |
-| `vref0` to `vref3` | analog input | duty reference of each lane, 0.3 V to 1.3 V |
-| `ph0` to `ph3` | output | phases to the serializer |
+`doc/datasheet.rst` is the macro's reference manual: pins, operating conditions, the characteristics at the three corners, duty control, the trim procedure and its table format, the start-up sequence, and what is not met. Its plots are made by `make plots`.
 
-`ring_rst` must fall at least one `clk100` cycle before `seed_load` rises, with `seed_sel` stable. A reset released after the load, as when both pins change on one `clk100` edge, still leaves one token, because the synchronised load is held until the synchronised reset has fallen. While it is held, the seeded phase pulses on every reference cycle.
-
-## Trim
-
-`trim/trim_codes.py` turns the measured rising edges of the four phases into four codes. It takes each lane's error relative to phase 0, places the common target so that the codes sit in the middle of the range, and picks the code whose delay in a delay-versus-code table is nearest. After a re-measurement it can move each lane by at most one code (`--refine`). The tables come from the trim cell alone (`make tables`): `trim/tables/CORNER.csv` at each corner's own supply and temperature, and `trim/tables/CORNER_1v8_27c.csv` with the corner's process at 1.8 V and 27 C, where production trims. The skew bench solves from mid-scale at its corner and then refines up to twice, each time after a new transient. The drift bench trims at 1.8 V and 27 C from the table made there and refines once, which keeps its run under four CPU minutes, then sweeps supply and temperature with those codes.
-
-```
-python3 trim/trim_codes.py --table trim/tables/tt.csv --edges edges.csv [--refine]
-```
-
-The edges file has the columns `phase`, `edge_ps` and `code`, in any row order.
+The `skew` bench trims as production does, from mid-scale at its corner, and then refines up to twice, each time after a new transient. The `drift` bench trims at 1.8 V and 27 C from the table made there and refines once, which keeps its run short, then sweeps supply and temperature with those codes.
 
 ## Layout of the repository
 
@@ -114,12 +97,15 @@ The edges file has the columns `phase`, `edge_ps` and `code`, in any row order.
 | `cells/` | leaf cells, xschem schematics, netlisted into `build/netlist/` |
 | `spice/` | levels above the leaves: core, sync block, duty-cycle controller, lane, servo and the top level |
 | `layout/` | the drawn core as a Magic script, and the generator of its picture |
-| `benches/` | ngspice decks, the command benches (`skew.py`, `drift.py`, `jitter.py`, `power.py`) and their measurement code |
+| `benches/` | ngspice decks, the command benches (`skew.py`, `drift.py`, `jitter.py`, `power.py`, `model.py`, `sequencer.py`) and their measurement code; the sequencer's testbenches in `benches/sequencer/` |
+| `rtl/` | the start-up sequencer, synthesisable SystemVerilog |
+| `model/` | the real-number model: its logic part (`tqp_logic.sv`), its edge part (`tqp_edge.sv`) and the macro (`tubquadphase.sv`) |
+| `flow/` | the sequencer's OpenROAD flow script, its configuration and constraints |
 | `trim/` | trim procedure and the per-corner delay tables |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
-| `doc/` | design review, design failures and the core layout picture |
-| `runs/` | records outside CI: crossings, the mismatch campaign, and the attempts on rows that were missed |
+| `doc/` | datasheet and its plots with their generator, design review and design failures |
+| `runs/` | records outside CI: crossings, the mismatch campaign, the model sweep, and the attempts on rows that were missed |
 
 ## CPU time
 
