@@ -75,7 +75,7 @@ The plan was reviewed before design work by readers who had the requirements and
    * - 13
      - A trim range that only just covers the widest of 30 samples fails ``trim_range`` on about one netlist change in three, because CI's five samples are drawn anew whenever the netlist changes. At ff the range also fell from 10.57 ps at 1.8 V and 27 C to 6.66 ps at 1.98 V and 105 C, so the DAC added drift in proportion to the spread.
      - high
-     - The largest contributor was cut first: the driver's first stage now pulls down through a 3 um device, which took its lane sigma at tt from 2.40 ps over 15 samples to 0.68 ps over the 30 of ``make mismatch``. The trim cell was then redrawn so that its range and step scale together: a short base device and a pass finger per DAC unit keep the switched channel charge from setting the range. Over 30 samples on the extracted core (``make mismatch``) the lane sigma is 1.40, 2.59 and 0.84 ps at tt, slow_cold and fast_hot, the 99.9th percentile of the spread 7.4, 13.8 and 4.4 ps against nominal ranges of 23.3, 23.0 and 18.3 ps, the largest step 1.31 ps, and drift on the widest samples at most 5.6 ps. With ss devices and low R and C the range is 7.1 to 8.6 ps (``make crossings``, five samples), short of the spread estimated there; that crossing is on the pending list.
+     - The largest contributor was cut first: the driver's first stage now pulls down through a 3 um device, which took its lane sigma at tt from 2.40 ps over 15 samples to 0.68 ps over the 30 of ``make mismatch``. The trim cell was then redrawn so that its range and step scale together: a short base device and a pass finger per DAC unit keep the switched channel charge from setting the range. Over 30 samples on the extracted core (``make mismatch``) the lane sigma is 1.40, 2.59 and 0.84 ps at tt, slow_cold and fast_hot, the 99.9th percentile of the spread 7.4, 13.8 and 4.4 ps against nominal ranges of 23.3, 23.0 and 18.3 ps, the largest step 1.31 ps, and drift on the widest samples at most 5.6 ps. With ss devices and low R and C the range is 7.1 to 8.6 ps (``make crossings``, five samples), short of the spread estimated there. That crossing is on the pending list, with four attempts recorded in ``runs/trim_range``.
      - ``make mismatch`` records the per-lane sigma, the 99.9th percentile of the four-lane spread against the range, each stage's share, the trimmed skew, the step and drift on the widest samples at each corner (``runs/mismatch``). ``make sweep`` gives 7.5, 14.3 and 4.6 ps at the 99.9th percentile from the model, with 15.7, 8.7 and 13.7 ps of range to spare.
    * - 14
      - The ``clk100`` divider is a dynamic Johnson counter that corrects itself over a few cycles. After the reference stops, states such as 0100 or 1010 give two ``clk100`` rising edges 2.5 ns apart on restart, so a sequencer state bit can take a wrong value.

@@ -29,3 +29,61 @@ Crossings
 
 Final netlists
    After the lane's trim cell and driver and the trim branch of the bias block were changed for the corners (``runs/mismatch``), with the servo itself unchanged, the CI run of commit 6f25bad read 0.168, 0.195 and 0.120% at tt, slow_cold and fast_hot, so the row is met at every corner and left the pending list. The difference at slow_cold, 0.216 to 0.195%, comes from the lane that the bench runs on the slope line; it was not traced further. ``make crossings`` on the same netlists still reads 0.314% with ff devices at 1.62 V and 105 C and 0.456% with ss devices and low R and C. Those two crossings stand on the pending list under their own key.
+
+Attempts at the crossings
+-------------------------
+
+The two crossings were run with the ``servo`` bench of ``runs/crossings/crossings.toml`` (``signoff sim ... servo --corner ff_hot_1v62`` and ``ss_low_rc``, nominal, schematic netlists), in a deck that also saves the hold line, the three decisions and the pump nodes. The figures below are the bench's own. Each change was made in the netlist of the pump and the servo, and the schematics are unchanged.
+
+Analysis
+   The unchanged servo read 0.314% with ff devices at 1.62 V and 105 C (0.173% from the low rail, 0.314% from the high rail) and 0.456% with ss devices and low R and C (0.223 and 0.456%), as in ``runs/crossings``. At both crossings no coarse decision fires in the last 40 cycles from either rail, so the ripple is the limit cycle of the fine pump. The two fine steps are unequal. A fine up step (the minimum pfet source into the line) lowers the slope by 0.23% at ff_hot_1v62 and by 0.25 to 0.38% at ss_low_rc, and a fine down step raises it by 0.065% and 0.125%. The loop therefore climbs in small steps to the decision point and falls by one or two large steps, so the slope spends most cycles below its mean and the extremes reach the figures above.
+
+   At ss_low_rc the replica and the lane ramp also start about 10 ps early together (5 mV higher 0.7 ns into the ramp) in runs of two to four cycles, their slope reads 0.13 to 0.2% high in those cycles, and the decision follows them. A rerun of attempt 6 below from the high rail alone with ``.options reltol=1e-4`` shows no such runs (the ramp 0.7 ns in stays within 0.8 mV), reads 0.199% against 0.241%, and locks on a slope 1.4% higher (0.4665 against 0.4601 V/ns on the lane). These runs come from the transient's default tolerance and not from the circuit, but the bench judges them. They are not the whole excess (attempt 8).
+
+   The sampling flop adds no memory: in each run it reads 1 whenever the comparator output comes earlier than a fixed time after ``p2``, to within a picosecond. At ss_low_rc the comparator trips some 0.5 ns after the ramp crosses its threshold, and its delay changes by about 14.5 ps for 1% of slope. The coarse window, four inverters loaded by the sampling flops, ends some 205 ps from the lock point, which is 14% of slope there, so the fine pump must close the rest.
+
+   The fine steps do not follow the source current alone. A down source of 4 um in place of 2 um halved the down step at ss_low_rc and left no net step at ff_hot_1v62 (attempt 7).
+
+Attempt 6: a weaker fine up source
+   The fine up source was lengthened from L = 1 to 3 um. The up step fell to 0.085% of slope at ss_low_rc, with the down step still 0.127%. ff_hot_1v62 read 0.171% (0.113% from the low rail), lock 0.28 us, and ss_low_rc read 0.260% (0.241% from the high rail), lock 1.06 us. Kept as the base of attempt 8.
+
+Attempt 7: a middle step and halved fine steps
+   On top of attempt 6 the fine down source was lengthened from L = 2 to 4 um, and a middle step was added: two more flops sample the comparator two inverters late at ``p2`` and the comparator at ``p2`` two inverters late, and steer a pfet source (W = 1.5 um, L = 1 um) from ``vbp`` and an nfet source (W = 0.84 um, L = 1 um) from ``vbn`` into the line through switches, with free source nodes as in the coarse pump. ss_low_rc read 0.189% with lock 1.52 us, but the middle window ends only some 60 ps inside the coarse one, so from the high rail the approach ran at the fine rate of 0.07% a cycle from 11% of slope on. ff_hot_1v62 read 0.090%, but from the high rail the line settled 1.4% below the lock from the low rail (0.524 against 0.531 V/ns): the down source gave no net step, and the slope crept by 0.002% a cycle on leakage alone. slow_cold read 0.265%, and from the high rail it had not settled after 2.5 us (0.511 against 0.523 V/ns). Reverted.
+
+Attempt 8: balanced fine steps
+   On top of attempt 6 the fine down source was lengthened from L = 2 to 3 um, with no middle step. Both fine steps are now 0.08 to 0.10% of slope at ss_low_rc. The figures, worst of both rails:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - ``servo_ripple`` (%)
+        - ``servo_lock`` (us)
+      * - ss_low_rc
+        - 0.212 (0.181 from the high rail)
+        - 0.86
+      * - ff_hot_1v62
+        - 0.134
+        - 0.93
+      * - slow_cold
+        - 0.170
+        - 2.05
+      * - tt
+        - 0.104
+        - 0.46
+      * - fast_hot
+        - 0.055
+        - 0.42
+      * - ss_cold_1v98
+        - 0.124
+        - 0.95
+      * - ff_high_rc
+        - 0.072
+        - 0.67
+
+   tt, slow_cold and fast_hot ran with ``signoff/tubquadphase.toml``, against 0.168, 0.195 and 0.120% before. At ss_low_rc the runs of early ramps described above still move the slope by 0.2% as they start and end. Run with ``.options reltol=1e-4``, one rail to a deck, the runs vanish and the lane still reads 0.219% from the low rail and 0.226% from the high rail (0.4663 V/ns from both): the slope then moves in a regular limit cycle of three to four fine steps up and three to four down, so the decision lags the slope by two to three cycles and the swing is some 2.5 steps. The source of that lag, in the comparator's recovery or in the bias lines that the pump disturbs, was not found. slow_cold locks from both rails on the same slope (0.520 V/ns), within the 2.5 us that the bench gives the high rail.
+
+   The down step is weak with ff devices: as in attempt 7, a longer down source shrinks its step there far more than its current. From the low rail the coarse pump hands over 1.1% below lock at ff_high_rc, and the fine pump then closes only 0.007% a cycle, so after 1.2 us the lane still reads 0.37% below the lock from the high rail (0.6410 against 0.6434 V/ns). The row does not see this, because the loop is within 1% and moves too slowly for the ripple. With ss devices at 1.98 V the same approach closes 0.02% a cycle. Not adopted, so the product netlists are unchanged.
+
+Standing figure
+   The servo is unchanged, and the two crossings stay on the pending list at 0.314% (ff_hot_1v62) and 0.456% (ss_low_rc). The best figures are attempt 8's, 0.134 and 0.212%, with every other condition met, but its down step is weak with ff devices. With this pump the row is at the edge of reach at ss_low_rc. There the fine limit cycle swings some 2.5 steps, so the row needs steps of about 0.07% of slope. Yet slow_cold already takes 2.05 of the 2.5 us that the bench gives the high rail with steps of 0.08 to 0.10%, and a longer down source loses its step with ff devices. What is left to try is to remove the lag of the decision, or a down source whose step holds with ff devices, with a middle step that hands over within a few percent of lock.

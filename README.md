@@ -20,7 +20,7 @@ bias: constant-gm with start-up (comparators, servo) and a V/R reference (trim D
 
 ## Results
 
-The tables below give the worst figure of each row at each corner from the CI run of commit 6f25bad on 2026-12-23 (`.ci/run` on a fresh clone). Every whole-macro row here is core extracted, lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. No figure comes from the model. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race` and `servo_ripple` are the project's own rows; the others are the specification's.
+The tables below give the worst figure of each row at each corner from the CI run of commit 75bedd4 on 2026-12-23 (`.ci/run` on a fresh clone). Every whole-macro row here is core extracted, lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. `model_agreement` compares the model with those netlists, the sequencer rows come from the RTL in Icarus, and the flow rows from the routed sequencer. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race`, `servo_ripple` and `sync_restart` are the project's own rows; the others are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -29,27 +29,30 @@ The tables below give the worst figure of each row at each corner from the CI ru
 | `duty_low` | ≤ 27 % | 20.0 | 24.9 | 16.1 | met |
 | `duty_high` | ≥ 45 % | 54.2 | 59.4 | 48.3 | met |
 | `duty_monotonic` | ≥ 0.01 % | 1.55 | 1.48 | 1.44 | met |
-| `skew_trimmed` | ≤ 3 ps | 0.39 | 0.48 | 0.45 | met |
-| `skew_trimmed_stretch` | ≤ 1.5 ps | 0.39 | 0.48 | 0.45 | stretch, printed only |
-| `skew_untrimmed` | printed, ps | 3.81 | 6.86 | 2.60 | printed only |
-| `skew_drift` | ≤ 10 ps | 3.30 | 2.91 | 2.87 | met |
-| `trim_range` | ≥ 0 ps | 19.4 | 16.1 | 15.7 | met |
+| `skew_trimmed` | ≤ 3 ps | 0.62 | 0.60 | 0.43 | met |
+| `skew_trimmed_stretch` | ≤ 1.5 ps | 0.62 | 0.60 | 0.43 | stretch, printed only |
+| `skew_untrimmed` | printed, ps | 4.28 | 8.05 | 2.83 | printed only |
+| `skew_drift` | ≤ 10 ps | 1.74 | 2.06 | 1.50 | met |
+| `trim_range` | ≥ 0 ps | 19.0 | 15.0 | 15.4 | met |
 | `trim_step` | ≤ 2.5 ps | 1.13 | 1.11 | 1.31 | met |
 | `jitter` | ≤ 600 fs | 114 | 166 | 175 | met |
 | `jitter_stretch` | ≤ 200 fs | 114 | 166 | 175 | stretch, printed only |
-| `power` | ≤ 5 mW | 4.13 | – | – | met |
+| `power` | ≤ 5 mW | 4.18 | – | – | met |
 | `servo_lock` | ≤ 5 us | 0.66 | 2.08 | 0.30 | met |
 | `bias_loop` | ≥ 45 deg | 64.9 | 68.7 | 62.9 | met |
 | `bias_startup` | ≤ 5 us | 1.13 | 1.75 | 1.02 | met |
+| `model_agreement` | ≤ 50 ps | 16.5 | 25.3 | 4.8 | met (model) |
+| `sequencer_bench` | ≤ 0 | 0 | – | – | met |
+| `sequencer_cases` | ≥ 6 | 16 | – | – | met |
+| `sequencer_reset` | ≤ 0 | 0 | – | – | met |
+| `flow_setup` | ≥ 0 ns | 2.51 | – | – | met |
+| `flow_hold` | ≥ 0 ns | 0.20 | – | – | met |
+| `flow_violations` | ≤ 0 | 0 | – | – | met |
 | `seed_race` | ≥ 1 | 1 | 1 | 1 | met |
 | `servo_ripple` | ≤ 0.2 % | 0.168 | 0.195 | 0.120 | met |
-| `model_agreement` | ≤ 50 ps | – | – | – | open: not built |
-| `sequencer_bench` | ≤ 0 | – | – | – | open: not built |
-| `sequencer_cases` | ≥ 6 | – | – | – | open: not built |
-| `sequencer_reset` | ≤ 0 | – | – | – | open: not built |
-| `flow_setup` | ≥ 0 ns | – | – | – | open: not built |
-| `flow_hold` | ≥ 0 ns | – | – | – | open: not built |
-| `flow_violations` | ≤ 0 | – | – | – | open: not built |
+| `sync_restart` | ≥ 1 | 1 | 1 | 1 | met |
+
+The four planted faults are caught: `load_not_held_by_reset` (the sync block's load hold tied low) by `seed_race`, `lane_trim_output_loaded` (60 fF in place of the trim output's wire estimate) by `model_agreement`, `reseed_on_one_bad_word` (the sequencer reseeds after one bad word) by `sequencer_bench`, and `ring_input_from_own_stage` (a layout slip in the core) by LVS.
 
 The drawn core (`signoff/tqp_core.toml`, same CI run) signs off with `SIGNOFF PASS`: KLayout and Magic DRC find no violation, LVS matches 146 devices and 18 ports, the core is 7338.8 µm² (151.16 by 48.55 µm, the bounding box of the built GDS) with 678.8 fF of extracted wiring, and the planted layout fault is caught by LVS. Its bench, on the extracted layout without mismatch, loads each phase as the plan says:
 
@@ -61,7 +64,7 @@ The drawn core (`signoff/tqp_core.toml`, same CI run) signs off with `SIGNOFF PA
 
 The four paths match within 0.13 ps at tt, against 0.2 ps asked of the drawing.
 
-Rows marked open are on the pending list (`signoff/pending`), which CI prints, as are the parts not built yet (the model, the sequencer and its flow, the datasheet and their faults) and one figure met at every corner but not at a crossing: the trim range with ss devices and low R and C (`runs/crossings`, `runs/mismatch`). The servo's ripple meets 0.2% at the three corners but not at two crossings (`runs/crossings`, `runs/servo_ripple`). `jitter` is an estimate from `.noise` by the noise-charge method, since ngspice has no periodic noise analysis. Mismatch is drawn device by device in netlist order, so any changed cell draws new samples for CI; the 30-sample records of `runs/mismatch` bound the spread that five samples cannot.
+Two figures are met at every corner but not at every crossing of the ranges, and stand on the pending list (`signoff/pending`), which CI prints: the trim range with ss devices and low R and C (`runs/crossings`, `runs/mismatch`, attempts in `runs/trim_range`), and the servo's ripple at two crossings (`runs/crossings`, attempts in `runs/servo_ripple`). `jitter` is an estimate from `.noise` by the noise-charge method, since ngspice has no periodic noise analysis. Mismatch is drawn device by device in netlist order, so any changed cell draws new samples for CI; the 30-sample records of `runs/mismatch` bound the spread that five samples cannot, and `runs/sweep` carries the model's sweep over 5000 draws a corner.
 
 ## Use
 
