@@ -393,7 +393,7 @@ After ``rst_n`` is released (two ``clk100`` cycles of synchronisation) the seque
    :header-rows: 1
 
    * - Step
-     - From ``rst_n`` released (``clk100`` at 100 MHz)
+     - From ``rst_n`` released (RTL with the model's logic part in Icarus, default waits)
    * - ``ring_rst`` falls, ``seed_sel`` set
      - 10.03 us
    * - ``seed_load`` rises, for one cycle
@@ -435,5 +435,7 @@ Only the core is drawn. The lanes, the servo, the sync block and the bias are si
 ``model_agreement`` compares falling edges at code 16 only. Because ``t_d`` is a table interpolated linearly and ``S`` comes from the same locked run as the table, a change of the lane or the servo that moves the falling edge smoothly with ``vref`` is absorbed by the table. The row sees a bend of ``t_d`` between the table's points, a difference between the two lane runs, or a difference between the trim cell alone and the trim cell in its lane. The remaining error is the curvature of ``t_d`` as the comparator's input pairs hand over. At slow_cold the table is not monotonic.
 
 The model's mismatch sweep (``make sweep``, ``runs/sweep``) reproduces the largest trim step and the lane sigma of the 30-sample transistor runs at every corner, and the trimmed skew at slow_cold, but its worst trimmed skew over 30 draws is 30% below the transistor samples at tt and fast_hot. Its trimmed-skew tail is therefore not a bound at those corners. The range margins from the sweep rest on the lane sigma.
+
+The ``trim_step`` bench finds each code's operating point afresh, and the lane's latch, whose reset input the bench ties low, starts set at some codes, which then read 0.5 to 0.7 ps late. In the lane the comparator resets the latch before every rising edge. The bench's largest step is therefore pessimistic by up to that much at such a pair of codes (``runs/trim_range``, section Analysis), and the trim tables carry the same error.
 
 The sync block's clk100 flip-flop settles 206 ps before the clock edge at slow_cold on the worst illegal step (a trace of ``sync_restart`` at slow_cold), and in that bench the block works down to a reference period of 1.15 ns there and fails at 1.10 ns.

@@ -20,7 +20,7 @@ bias: constant-gm with start-up (comparators, servo) and a V/R reference (trim D
 
 ## Results
 
-The tables below give the worst figure of each row at each corner from the CI run of commit 75bedd4 on 2026-12-23 (`.ci/run` on a fresh clone). Every whole-macro row here is core extracted, lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. `model_agreement` compares the model with those netlists, the sequencer rows come from the RTL in Icarus, and the flow rows from the routed sequencer. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race`, `servo_ripple` and `sync_restart` are the project's own rows; the others are the specification's.
+The tables below give the worst figure of each row at each corner from the CI run of commit 75bedd4 on 2026-12-23 (`.ci/run` on a fresh clone). The CI run of commit 229229b, the same circuits with the datasheet and the records added, reproduced them row for row. Every whole-macro row here is core extracted, lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. `model_agreement` compares the model with those netlists, the sequencer rows come from the RTL in Icarus, and the flow rows from the routed sequencer. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race`, `servo_ripple` and `sync_restart` are the project's own rows; the others are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
@@ -112,20 +112,28 @@ The `skew` bench trims as production does, from mid-scale at its corner, and the
 
 ## CPU time
 
-CPU minutes are the summed run times of the single-threaded ngspice runs of each bench in the CI run of commit 6f25bad, taken from the file times of each run folder, on 8 cores shared by all runs. Plan is the budget of the plan. The whole of `.ci/run` took 22 min 0 s of wall time on 8 cores, netlisting, the core's layout, the project's tests and both configurations included. A `skew` run took 66 to 175 s of ngspice CPU and a `drift` run 213 to 285 s, as the command benches print: `drift` is over the plan's 4 CPU minutes a run, and its 9 runs over the plan's 35 minutes, since the options were tightened for edge accuracy (reltol 1e-4 and a 10 ps step, `runs/mismatch`) and the core is extracted. `servo` runs one lane on the slope line and locks from each rail over 1.2 and 2.5 us, which is why it exceeds its plan.
+CPU minutes are the summed run times of the single-threaded runs of each bench in the CI run of commit 229229b, taken from the file times of each run folder, on 8 cores shared by all runs, so a run that waited for memory or cache reads long. Plan is the budget of the plan. `make test` took 33 min 9 s of wall time on 8 cores, netlisting, the core's layout, the sequencer's compilation, the project's tests and both configurations included, which is over the 30 minutes aimed at. A `skew` run took 73 to 199 s of ngspice CPU and a `drift` run 274 to 396 s, as the command benches print: `drift` is over the plan's 4 CPU minutes a run and its 9 runs over the plan's 35 minutes, since the options were tightened for edge accuracy (reltol 1e-4 and a 10 ps step, `runs/mismatch`) and the core is extracted. `servo` runs one lane on the slope line and locks from each rail over 1.2 and 2.5 us, which is why it exceeds its plan. `phases` runs the sequencer through d_cosim from reset, and seeds the ring only after 56 ns.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `phases` | 3 | 1.8 | 5 |
-| `seed_race` | 3 | 2.0 | – |
-| `duty` | 3 | 8.6 | 8 |
-| `servo` | 3 | 22.7 | 5 |
-| `trim_step` | 15 | 14.2 | 8 |
-| `skew` | 15 | 32.5 | 45 |
-| `drift` | 9 | 36.9 | 35 |
-| `jitter` | 3 | 1.6 | 3 |
-| `power` | 1 | 1.8 | 2 |
-| `startup` | 3 | 0.5 | 3 (with bias_loop) |
-| `bias_loop` | 3 | 0.3 | 3 (with startup) |
-| `core` (drawn core) | 3 | 3.1 | – |
-| all benches | | 126.0 | |
+| `phases` | 3 | 11.8 | 5 |
+| `seed_race` | 3 | 4.4 | – |
+| `duty` | 3 | 10.8 | 8 |
+| `servo` | 3 | 29.6 | 5 |
+| `trim_step` | 15 | 18.0 | 8 |
+| `skew` | 15 | 38.5 | 45 |
+| `drift` | 9 | 50.1 | 35 |
+| `jitter` | 3 | 2.9 | 3 |
+| `power` | 1 | 3.1 | 2 |
+| `model` | 3 | 8.0 | 9 |
+| `sequencer` | 1 | 0.0 | 9 (with flow) |
+| `flow` | 1 | 2.0 | 9 (with sequencer) |
+| `sync_restart` | 3 | 3.9 | – |
+| `startup` | 3 | 0.6 | 3 (with bias_loop) |
+| `bias_loop` | 3 | 0.4 | 3 (with startup) |
+| `core` (drawn core) | 3 | 4.2 | – |
+| all benches | | 188.3 | 150 |
+| fault `lane_trim_output_loaded` (`model`) | 3 | 7.8 | 15 (four faults) |
+| fault `load_not_held_by_reset` (`seed_race`) | 3 | 3.5 | |
+| fault `reseed_on_one_bad_word` (`sequencer`) | 1 | 0.1 | |
+| fault `ring_input_from_own_stage` (LVS) | 1 | 0.1 | |
