@@ -60,26 +60,7 @@ cseed3 seed3 0 8f
 
 xdut ref_clk rst_s load_s seed0 seed1 seed2 seed3 clks p0 p1 p2 p3 tap0 tap1 tap2 tap3 vdd_m 0 tqp_core
 
-* sync block loads on the clock and the taps
-xj0 clks 0 j0 j0b vdd_m 0 tqp_tspc
-xj1 clks 0 j1 j1b vdd_m 0 tqp_tspc
-xj2 clks 0 j2 j2b vdd_m 0 tqp_tspc
-xj3 clks 0 j3 j3b vdd_m 0 tqp_tspc
-xr1 clks 0 r1 r1b vdd_m 0 tqp_tspc
-xr2 clks 0 r2 r2b vdd_m 0 tqp_tspc
-xl1 clks 0 l1 l1b vdd_m 0 tqp_tspc
-xl2 clks 0 l2 l2b vdd_m 0 tqp_tspc
-xl3 clks 0 l3 l3b vdd_m 0 tqp_tspc
-xc clks 0 c cb vdd_m 0 tqp_tspc
-xs0 clks tap0 vdd_m snap0 snapb0 vdd_m 0 tqp_tspc_hold
-xs1 clks tap1 vdd_m snap1 snapb1 vdd_m 0 tqp_tspc_hold
-xs2 clks tap2 vdd_m snap2 snapb2 vdd_m 0 tqp_tspc_hold
-xs3 clks tap3 vdd_m snap3 snapb3 vdd_m 0 tqp_tspc_hold
-cclks clks 0 6.5f
-ctap0 tap0 0 6.5f
-ctap1 tap1 0 6.5f
-ctap2 tap2 0 6.5f
-ctap3 tap3 0 6.5f
+.include {root}/benches/sync_load.spice
 
 * each phase: servo tap pair, 80 um of wire, the lane's trim cell at the bench's code and its latch
 xbias vbn vbp vbtrim vdd_m 0 tqp_bias
@@ -315,7 +296,7 @@ class Bench:
         phases = "\n".join(CORE_PHASE.format(lane=lane, bits=bits) for lane in range(LANES))
         # up to the lane's input, where the lane runs start
         names = ["ref_clk"] + [f"pl{lane}" for lane in range(LANES)]
-        time, waves = self.simulate("model_core", CORE_BODY.format(phases=phases),
+        time, waves = self.simulate("model_core", CORE_BODY.format(root=ROOT, phases=phases),
                                     " ".join(f"v({name})" for name in names), names)
         return edge_delays(time, waves["ref_clk"], [waves[f"pl{lane}"] for lane in range(LANES)],
                            self.supply, CORE_FROM_NS * 1e-9)

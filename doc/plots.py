@@ -1,6 +1,5 @@
 """Writes the datasheet's plots from bench outputs: python3 doc/plots.py OUT_FOLDER."""
 
-import csv
 import pathlib
 import re
 import sys
@@ -12,8 +11,10 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "trim"))
 from measure import MeasureError, cycle_slopes, read_wrdata  # noqa: E402
 import servo_post  # noqa: E402
+import trim_codes  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 COLOURS = {"tt": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
@@ -57,12 +58,8 @@ def duty_plot(runs):
 def trim_plot():
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        with open(ROOT / "trim" / "tables" / f"{corner}.csv") as handle:
-            rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
-        if len(rows) != 32:
-            raise MeasureError(f"trim table at {corner}: {len(rows)} codes, expected 32")
-        axes.plot([int(row["code"]) for row in rows], [float(row["delay_ps"]) for row in rows],
-                  marker=".", color=COLOURS[corner], label=corner)
+        table = trim_codes.read_table(ROOT / "trim" / "tables" / f"{corner}.csv")
+        axes.plot(range(len(table)), table, marker=".", color=COLOURS[corner], label=corner)
     axes.set_xlabel("trim code")
     axes.set_ylabel("trim cell delay (ps)")
     axes.grid(alpha=0.3)
@@ -115,7 +112,7 @@ def main():
         trim_plot()
         phases_plot(runs)
         servo_plot(runs)
-    except (MeasureError, OSError) as error:
+    except (MeasureError, trim_codes.TrimError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
