@@ -79,31 +79,68 @@ x100 supply100 ramp_rig
 
 .control
 tran 20n 130u uic
+set tranplot = $curplot
 
 * settling after the supply passes 90%
-* The v/r current is read as a conductance, i / vdd, because it follows the
-* supply by design and would otherwise settle only when the ramp ends.
+* The constant-gm currents are judged against their final values. The v/r current follows the
+* supply by design, so it is judged against its quasi-static value at the supply of each instant,
+* from a dc sweep of the same rig down to 84% of the supply, interpolated at the transient's vl.
+* For a current proportional to vdd this is the reading of current over supply, and a reference
+* that has not started stays away from its dc value and never settles.
 let worst = 0
 let worst_raw = 0
 foreach ramp 1 10 100
+  setplot $tranplot
+  let vfull = v(supply{$ramp})[length(v(supply{$ramp})) - 1]
+  let vlow = 0.84 * vfull
+  let vstep = 0.02 * vfull
+  dc vramp{$ramp} $&vfull $&vlow -$&vstep
+  set dcplot = $curplot
+  let xs = v(x{$ramp}.vl)
+  let ys = -i(v.x{$ramp}.vreadt)
+  setplot $tranplot
+  let points = length({$dcplot}.xs)
+
   let vl = v(x{$ramp}.vl)
   let vfinal = vl[length(vl) - 1]
   let t90 = vecmax((vl lt 0.9 * vfinal) * time)
-  let settle = 0
   let in = i(v.x{$ramp}.vreadn)
   let ip = i(v.x{$ramp}.vreadp)
-  let itrim = i(v.x{$ramp}.vreadt)
-  let gtrim = itrim / (vl + 1e-9)
+  let itrim = -i(v.x{$ramp}.vreadt)
+
+  * quasi-static trim current, piecewise linear in the falling sweep; the top segment also takes any overshoot
+  let iqs = 0 * vl
+  let k = 0
+  while k < points - 1
+    let x0 = {$dcplot}.xs[k]
+    let x1 = {$dcplot}.xs[k + 1]
+    let y0 = {$dcplot}.ys[k]
+    let y1 = {$dcplot}.ys[k + 1]
+    let inside = (vl gt x1) * (vl le x0)
+    if k = 0
+      let inside = vl gt x1
+    end
+    let iqs = iqs + inside * (y0 + (y1 - y0) * (vl - x0) / (x1 - x0))
+    let k = k + 1
+  end
+
+  * a point below the sweep, or under 0.5 ua, counts as unsettled
+  let floor = 0.5e-6
+  let off = (abs(itrim - iqs) gt 0.02 * abs(iqs)) + (iqs lt floor)
+  let settle = vecmax((off gt 0) * time) - t90
+  let trim_us = settle gt 0 ? settle * 1e6 : 0
   let late = vecmax((abs(in / in[length(in) - 1] - 1) gt 0.02) * time) - t90
   let settle = late gt settle ? late : settle
   let late = vecmax((abs(ip / ip[length(ip) - 1] - 1) gt 0.02) * time) - t90
   let settle = late gt settle ? late : settle
-  let late = vecmax((abs(gtrim / gtrim[length(gtrim) - 1] - 1) gt 0.02) * time) - t90
-  let settle = late gt settle ? late : settle
+  let settle = settle gt 0 ? settle : 0
   let raw = vecmax((abs(itrim / itrim[length(itrim) - 1] - 1) gt 0.02) * time) - t90
   let raw = raw gt 0 ? raw : 0
   let settle_us = settle * 1e6
+  let iqs_ua = {$dcplot}.ys[0] * 1e6
   echo "settle_{$ramp}us_us = $&settle_us"
+  echo "trim_settle_{$ramp}us_us = $&trim_us"
+  echo "trim_qs_{$ramp}us_ua = $&iqs_ua"
   let worst = settle gt worst ? settle : worst
   let worst_raw = raw gt worst_raw ? raw : worst_raw
 end

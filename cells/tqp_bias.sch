@@ -246,32 +246,37 @@ C {lab_pin.sym} 1520 1510 0 0 {name=l108 lab=vbtrim}
 C {lab_pin.sym} 1520 1480 0 0 {name=l109 lab=vss}
 T {presets vbtrim until vbn is up} 1560 1470 0 0 0 0.2 0.2 {}
 T {v/r reference} 0 1680 0 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -500 1800 0 0 {name=M51 L=1 W=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -520 1800 0 0 {name=l264 lab=dtop}
+C {lab_pin.sym} -480 1770 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} -480 1830 0 0 {name=l266 lab=dtop}
+C {lab_pin.sym} -480 1800 0 0 {name=l267 lab=vdd}
+T {lvt diode, w 20u l 1u: its drop follows the threshold, so ss cold gets less trim current and ff hot more} -460 1790 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1800 0 0 {name=R4 W=0.69 L=148.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 1770 0 0 {name=l110 lab=vdd}
+C {lab_pin.sym} 0 1770 0 0 {name=l110 lab=dtop}
 C {lab_pin.sym} 0 1830 0 0 {name=l111 lab=div1}
 C {lab_pin.sym} -20 1800 0 0 {name=l112 lab=vss}
-T {five equal units: vtap = vdd / 5} 40 1790 0 0 0 0.2 0.2 {}
+T {four equal units: vtap = (vdd - |vgs|) / 4} 40 1790 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 1800 0 0 {name=R5 W=0.69 L=148.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 500 1770 0 0 {name=l113 lab=div1}
 C {lab_pin.sym} 500 1830 0 0 {name=l114 lab=div2}
 C {lab_pin.sym} 480 1800 0 0 {name=l115 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1000 1800 0 0 {name=R6 W=0.69 L=148.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1770 0 0 {name=l116 lab=div2}
-C {lab_pin.sym} 1000 1830 0 0 {name=l117 lab=div3}
+C {lab_pin.sym} 1000 1830 0 0 {name=l117 lab=vtap}
 C {lab_pin.sym} 980 1800 0 0 {name=l118 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1500 1800 0 0 {name=R7 W=0.69 L=148.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1500 1770 0 0 {name=l119 lab=div3}
-C {lab_pin.sym} 1500 1830 0 0 {name=l120 lab=vtap}
+C {lab_pin.sym} 1500 1770 0 0 {name=l119 lab=vtap}
+C {lab_pin.sym} 1500 1830 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 1480 1800 0 0 {name=l121 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 2000 1800 0 0 {name=R8 W=0.69 L=148.0 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 2000 1770 0 0 {name=l122 lab=vtap}
-C {lab_pin.sym} 2000 1830 0 0 {name=l123 lab=vss}
-C {lab_pin.sym} 1980 1800 0 0 {name=l124 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 2500 1800 0 0 {name=R9 W=0.69 L=148.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2500 1770 0 0 {name=l125 lab=vres}
 C {lab_pin.sym} 2500 1830 0 0 {name=l126 lab=vss}
 C {lab_pin.sym} 2480 1800 0 0 {name=l127 lab=vss}
-T {two units in parallel: 10 ua at tt} 2540 1790 0 0 0 0.2 0.2 {}
+T {two units in parallel: 9 ua at tt} 2540 1790 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 3000 1800 0 0 {name=R10 W=0.69 L=148.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 3000 1770 0 0 {name=l128 lab=vres}
 C {lab_pin.sym} 3000 1830 0 0 {name=l129 lab=vss}
@@ -298,7 +303,7 @@ C {lab_pin.sym} 480 1960 0 0 {name=l138 lab=vsense}
 C {lab_pin.sym} 520 1930 0 0 {name=l139 lab=tail}
 C {lab_pin.sym} 520 1990 0 0 {name=l140 lab=left}
 C {lab_pin.sym} 520 1960 0 0 {name=l141 lab=vdd}
-T {lvt pair: input near vdd / 5, large for offset} 560 1950 0 0 0 0.2 0.2 {}
+T {lvt pair: input near 0.3 v, large for offset} 560 1950 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1960 0 0 {name=M27 L=4 W=8 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -400,7 +405,7 @@ C {lab_pin.sym} 980 2280 0 0 {name=l184 lab=vpass}
 C {lab_pin.sym} 1020 2250 0 0 {name=l185 lab=vdd}
 C {lab_pin.sym} 1020 2310 0 0 {name=l186 lab=vbtrim}
 C {lab_pin.sym} 1020 2280 0 0 {name=l187 lab=vdd}
-T {four units: 20 ua} 1060 2270 0 0 0 0.2 0.2 {}
+T {four units: 18 ua at tt} 1060 2270 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 2280 0 0 {name=M38 L=4 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -433,7 +438,7 @@ C {lab_pin.sym} -20 2440 0 0 {name=l200 lab=vbtrim}
 C {lab_pin.sym} 20 2410 0 0 {name=l201 lab=vbtrim}
 C {lab_pin.sym} 20 2470 0 0 {name=l202 lab=vss}
 C {lab_pin.sym} 20 2440 0 0 {name=l203 lab=vss}
-T {ten trim units: 2 ua each at tt} 60 2430 0 0 0 0.2 0.2 {}
+T {ten trim units: 1.8 ua each at tt} 60 2430 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 2440 0 0 {name=M42 L=2 W=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

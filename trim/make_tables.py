@@ -1,20 +1,30 @@
 #!/usr/bin/env python3
 """Delay-versus-code tables of the trim cell from the nominal trim_step bench: one per corner at
-the corner's own supply and temperature, and one per corner's process at the trim condition."""
+the corner's own supply and temperature, one per corner's process at the trim condition, and one
+per crossing of the ranges at its own condition, which the skew bench needs to run there."""
 
+import argparse
+import concurrent.futures
 import pathlib
 import re
 import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/tubquadphase.toml"
+CROSSINGS_CONFIG = "runs/crossings/crossings.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
+CROSSINGS = ("ss_low_rc", "ff_hot_1v62", "ss_cold_1v98", "ff_high_rc")
 CODES = 32
 LINE = re.compile(r"^delay_code(\d+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 # production trims at one supply and temperature
 TRIM_VDD = 1.8
 TRIM_TEMP = 27
+
+
+class TableError(Exception):
+    pass
 
 
 def condition_name(corner, vdd=None, temp=None):
@@ -28,25 +38,43 @@ def table_path(corner, vdd=None, temp=None):
     return ROOT / "trim" / "tables" / f"{condition_name(corner, vdd, temp)}.csv"
 
 
+def config_for(corner):
+    return CROSSINGS_CONFIG if corner in CROSSINGS else CONFIG
+
+
+def read_delays(log):
+    """Delay of every code from a trim_step run's log."""
+    try:
+        lines = pathlib.Path(log).read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{log}: {error.strerror}") from None
+    delays = {}
+    for line in lines:
+        match = LINE.match(line)
+        if match:
+            try:
+                delays[int(match.group(1))] = float(match.group(2))
+            except ValueError:
+                raise TableError(f"{log}: {line.strip()} is not a number") from None
+    if sorted(delays) != list(range(CODES)):
+        raise TableError(f"{log}: {len(delays)} of {CODES} codes")
+    return delays
+
+
 def table_for(corner, vdd=None, temp=None):
     name = condition_name(corner, vdd, temp)
     out = ROOT / "build" / "tables" / name
-    command = ["signoff", "sim", "signoff/tubquadphase.toml", "trim_step", "--corner", corner,
-               "--samples", "0", "--out", str(out)]
+    command = ["signoff", "sim", config_for(corner), "trim_step", "--corner", corner,
+               "--samples", "0", "-j", "1", "--out", str(out)]
     if vdd is not None:
         command += ["--at", f"vdd={vdd}", "--at", f"temp={temp}"]
-    subprocess.run(command, cwd=ROOT, check=True, stdout=subprocess.DEVNULL)
+    result = subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise TableError(f"{' '.join(command)} exited with {result.returncode}")
     logs = sorted((out / "spec" / "trim_step").glob(f"{corner}*/run.log"))
     if len(logs) != 1:
-        raise SystemExit(f"{out}: expected one trim_step run, found {len(logs)}")
-    delays = {}
-    for line in logs[0].read_text().splitlines():
-        match = LINE.match(line)
-        if match:
-            delays[int(match.group(1))] = float(match.group(2))
-    if sorted(delays) != list(range(CODES)):
-        raise SystemExit(f"{logs[0]}: {len(delays)} of {CODES} codes")
-    return delays
+        raise TableError(f"{out}: expected one trim_step run, found {len(logs)}")
+    return read_delays(logs[0])
 
 
 def write(corner, vdd=None, temp=None):
@@ -58,14 +86,36 @@ def write(corner, vdd=None, temp=None):
         handle.write("code,delay_ps\n")
         for code in range(CODES):
             handle.write(f"{code},{delays[code]:.3f}\n")
-    print(f"{path.relative_to(ROOT)}: {delays[0]:.2f} to {delays[CODES - 1]:.2f} ps")
+    return f"{path.relative_to(ROOT)}: {delays[0]:.2f} to {delays[CODES - 1]:.2f} ps"
 
 
 def main():
-    for corner in sys.argv[1:] or CORNERS:
-        write(corner)
-        write(corner, TRIM_VDD, TRIM_TEMP)
+    parser = argparse.ArgumentParser()
+    parser.add_argument("-j", "--jobs", type=int, default=3)
+    parser.add_argument("condition", nargs="*", help="only these corners or crossings")
+    arguments = parser.parse_args()
+    unknown = sorted(set(arguments.condition) - set(CORNERS + CROSSINGS))
+    if unknown:
+        parser.error(f"no corner or crossing {', '.join(unknown)}")
+
+    # corners get a table at the trim condition as well; crossings only at their own
+    tables = []
+    for corner in arguments.condition or CORNERS + CROSSINGS:
+        tables.append((corner,))
+        if corner in CORNERS:
+            tables.append((corner, TRIM_VDD, TRIM_TEMP))
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
+        futures = [pool.submit(write, *table) for table in tables]
+        failures = 0
+        for future in futures:
+            try:
+                print(future.result())
+            except TableError as error:
+                print(f"error: {error}", file=sys.stderr)
+                failures += 1
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

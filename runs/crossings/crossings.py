@@ -36,6 +36,7 @@ BENCHES = (
 )
 SAMPLED = ("trim_step",)
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
+RECORD_COLUMNS = ("Block", "Bench", "Condition", "Row", "Worst (limit)", "Status")
 
 
 class TableError(Exception):
@@ -58,6 +59,27 @@ def read_table(path):
     return rows
 
 
+def read_record(path):
+    """Rows of the results table of an earlier record, keyed by bench and condition."""
+    tables, rows = [], None
+    for line in read_lines(path, TableError):
+        if line.startswith(".. list-table::"):
+            rows = []
+            tables.append(rows)
+        elif rows is not None and line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif rows is not None and line.startswith("     - ") and rows:
+            rows[-1].append(line[len("     - "):])
+    if len(tables) < 2 or not tables[1] or tables[1][0] != list(RECORD_COLUMNS):
+        raise TableError(f"{path}: no results table of {', '.join(RECORD_COLUMNS)}")
+    found = {}
+    for row in tables[1][1:]:
+        if len(row) != len(RECORD_COLUMNS):
+            raise TableError(f"{path}: a row of {row[0]} has {len(row)} cells")
+        found.setdefault((row[1].strip("`"), row[2]), []).append(row)
+    return found
+
+
 def run(bench, crossing, skip):
     out = OUT / f"{bench}_{crossing}"
     if skip:
@@ -76,36 +98,47 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--out", type=pathlib.Path, default=README, help="record to write")
     parser.add_argument("--skip-runs", action="store_true", help="only summarise the runs in build/crossings")
-    parser.add_argument("bench", nargs="*", help="only these benches")
+    parser.add_argument("bench", nargs="*", help="only these benches; the others keep their rows of the record")
     arguments = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
 
-    # benches left out of a run keep their last runs in build/crossings, and the record holds them all
+    # benches left out of a run keep their rows of the earlier record, which then must exist
     unknown = sorted(set(arguments.bench) - {bench for _, bench in BENCHES})
     if unknown:
         print(f"error: no crossing bench {', '.join(unknown)}", file=sys.stderr)
         return 1
     cases = [(block, bench, crossing) for block, bench in BENCHES for crossing in CROSSINGS]
 
-    def skipped(bench):
-        return arguments.skip_runs or bool(arguments.bench) and bench not in arguments.bench
+    def left_out(bench):
+        return bool(arguments.bench) and bench not in arguments.bench
+
+    earlier = {}
+    if any(left_out(bench) for _, bench in BENCHES):
+        try:
+            earlier = read_record(arguments.out)
+        except TableError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=arguments.jobs) as pool:
-        results = list(pool.map(lambda case: run(*case[1:], skipped(case[1])), cases))
+        results = list(pool.map(lambda case: run(*case[1:], arguments.skip_runs or left_out(case[1])), cases))
 
-    rows, failures = [], 0
+    rows = []
     for (block, bench, crossing), (table, code) in zip(cases, results):
+        if left_out(bench):
+            if (bench, crossing) not in earlier:
+                rows.append([block, f"``{bench}``", crossing, "no row", "", "not in the earlier record"])
+            rows.extend(earlier.get((bench, crossing), []))
+            continue
         try:
             found = read_table(table)
         except TableError as error:
             rows.append([block, f"``{bench}``", crossing, "no table", "", f"failed to run (exit {code}): {error}"])
-            failures += 1
             continue
         for row in found:
             figure = f"{row['Worst']} {row['Unit']}".strip()
             rows.append([block, f"``{bench}``", crossing, row["Row"], f"{figure} ({row['Limit']})", row["Status"]])
-            if not row["Status"].startswith(("met", "measured")) and "(stretch)" not in row["Status"]:
-                failures += 1
+    failures = sum(1 for row in rows if not row[5].startswith(("met", "measured")) and "(stretch)" not in row[5])
 
     conditions = rst_table(["Condition", "Process, passives, supply and temperature"],
                            [[name, text] for name, text in CROSSINGS.items()])
@@ -118,7 +151,8 @@ four crossings below as corners of the whole-macro configuration. Each block's s
 crossing, nominally except for the trim cell, which runs over CI's five mismatch samples. The benches that hold
 the core (``phases``, ``seed_race``, ``jitter``) simulate its extracted layout, which the configuration lists, and
 the lanes, servo and bias are simulated from their schematics. signoff sim words every status as on the schematic.
-Runs that failed or missed a binding row or a row of the project's own: {failures}.
+A run of some benches keeps the rows of the others from the earlier record. Runs that failed or missed a binding row
+or a row of the project's own: {failures}.
 
 {conditions}
 

@@ -1,7 +1,7 @@
 Mismatch campaign
 =================
 
-The trim range must cover the 99.9th percentile of the four-lane spread of untrimmed rising edges at every corner, with the largest trim step within 2.5 ps at every corner and crossing. Five mismatch samples a corner, which CI draws anew whenever the netlist changes, cannot bound that spread. ``make mismatch`` therefore runs ``skew`` and ``trim_step`` over 30 fixed-seed samples at each corner, then ``drift`` on the widest samples, and writes ``results.rst``. ``make accuracy`` checks that the edge figures are converged and writes ``accuracy.rst``. Both records are generated, and each names the runs it read.
+The trim range must cover the 99.9th percentile of the four-lane spread of untrimmed rising edges at every corner and crossing, with the largest trim step within 2.5 ps at every corner and crossing. Five mismatch samples a corner, which CI draws anew whenever the netlist changes, cannot bound that spread. ``make mismatch`` therefore runs ``skew`` and ``trim_step`` over 30 fixed-seed samples at each corner and at the crossing ``ss_low_rc`` (ss devices and low R and C at 1.62 V and -20 C, through ``runs/crossings/crossings.toml``, with the crossing's own trim table), then ``drift`` on the widest samples of each corner, and writes ``results.rst``. ``make accuracy`` checks that the edge figures are converged and writes ``accuracy.rst``. Both records are generated, and each names the runs it read.
 
 The ``skew`` bench prints each stage's share of every lane's error (core output ``p``, trim cell, latch and driver), so the records give each stage's sigma as well as the lane's.
 
@@ -20,7 +20,10 @@ Attempt 2: a trim range that moves less with the corner
    Most of the trim cell's delay and step came from the channel and junction charge that the base and DAC devices draw from the starved node as they enter saturation, which follows the transistors rather than R times C (Design failures, section Trim cell). Thirteen variants were tried in the trim cell's own bench (footed cells, identical units, cascodes, a precharged reservoir, steered sources), most of them reverted for a non-binary DAC, a collapsed range or delays of 400 ps and more. The one kept has a base of W = 40 um at L = 0.3 um, a pass finger per DAC unit, a restoring inverter of 8 and 3 um at L = 0.3 um and a 3.3 um MIM. Nominal range 23.3, 23.0 and 18.3 ps at tt, slow_cold and fast_hot (slow_cold 1.26 times fast_hot, against 3.9 before), and 22.7 ps with fast_hot's process at 1.8 V and 27 C (10.6 ps before). Largest step over 10 samples 1.29, 1.15 and 1.31 ps. At the crossings of passives against transistors the range still moves, 7.8 ps with ss devices and low R and C and 34.8 ps with ff devices and high R and C, where the largest step over 10 samples is 2.06 ps. Kept.
 
 Attempt 3: the 30-sample run
-   A first ``make mismatch`` on the extracted core lost the token in 6 of 30 samples at slow_cold (``no rising edge of ph0``), because the end of the seed load reached the ring too late (Design failures, section Sync block). With the load registered in its own flip-flop, ``make mismatch`` ran again on the final netlists with the benches' final options: ``results.rst``.
+   A first ``make mismatch`` on the extracted core lost the token in 6 of 30 samples at slow_cold (``no rising edge of ph0``), because the end of the seed load reached the ring too late (Design failures, section Sync block). With the load registered in its own flip-flop, ``make mismatch`` ran again on the netlists of that time with the benches' final options. Its rows for tt, slow_cold and fast_hot stand in ``results.rst``. They were made with the first-cut trim reference, which forced a fifth of the supply, and their trim ranges are those of that reference's tables.
+
+Attempt 4: the crossing ss_low_rc
+   The trim reference now forces a quarter of the supply less the drop of a low-threshold PMOS diode (Trim range at low R and C, attempt 5), and ``make tables`` writes a table for each crossing, so ``skew`` runs there. ``python3 runs/mismatch/mismatch.py --corner ss_low_rc -j 3`` ran ``skew`` and ``trim_step`` over 30 samples at ``ss_low_rc`` on these netlists and made the ``ss_low_rc`` rows of ``results.rst``. The corner rows were not run again with this reference.
 
 Options
    ``make accuracy`` showed that the benches' first options moved edge figures by more than 0.1 ps: a 20 ps time step at the default reltol moved stage figures by up to 0.27 ps, reltol 1e-4 with a 20 ps step by up to 0.43 ps, and reltol 1e-4 in the trim table by 0.21 ps, each against reltol 1e-5 with a 2 ps step. The whole-macro command benches now run at reltol 1e-4 with a 10 ps step (0.06 ps at most in ``accuracy.rst``, at 1.2 times the CPU time of a ``skew`` run) and ``trim_step`` at reltol 1e-5, which costs it no time. The ``skew`` runs of ``accuracy.rst`` chose their codes from the trim tables made before that change, which moves the codes but not the comparison.
@@ -28,9 +31,9 @@ Options
 Findings
 --------
 
-From ``results.rst``: the nominal range covers the 99.9th percentile of the four-lane spread at each corner with 15.8, 9.2 and 13.8 ps to spare at tt, slow_cold and fast_hot, no sample's trimmed skew exceeds 1.5 ps, the largest step over 30 samples is 1.31 ps, and ``trim_step`` at the ss, -20 C, 1.98 V crossing reads at most 1.17 ps over five samples (``runs/crossings``). The trim cell is now the largest stage at tt and slow_cold (39% and 42% of the variance), and the driver at fast_hot (31%).
+From the corner rows of ``results.rst``, made with the first-cut reference: the nominal range covered the 99.9th percentile of the four-lane spread at each corner with 15.8, 9.2 and 13.8 ps to spare at tt, slow_cold and fast_hot, no sample's trimmed skew exceeded 1.5 ps, and the largest step over 30 samples was 1.31 ps. The trim cell was the largest stage at tt and slow_cold (39% and 42% of the variance), and the driver at fast_hot (31%).
 
-The range is not covered at one crossing. With ss devices and low R and C, at slow_cold's 1.62 V and -20 C, the range over the five ``trim_step`` samples of ``make crossings`` is 7.1 to 8.6 ps. The ``skew`` bench cannot run there, because the trim procedure has tables at the three corners only, so the spread there is an estimate, not a run: the stage sigmas of slow_cold, which shares the devices, supply and temperature, with the trim stage's scaled by the cell's nominal delay at code 16 (174.6 against 213.7 ps), give a lane sigma of about 2.4 ps and a 99.9th percentile of about 13 ps. The range follows R times C, since the DAC mirrors a V/R current into a MIM-loaded node, while the spread follows the devices. Widening the range alone would take the step with ff devices and high R and C, already 2.0 ps over five samples, past 2.5 ps. A reference current set by a switched capacitor at the reference frequency would make the range follow neither R nor C, but that replaces the V/R reference of the plan (Design review, case 6) and is not attempted here. The crossing stands on the pending list; no attempt on it is recorded yet.
+At the crossing ``ss_low_rc``, where the first-cut reference left the range at 7.1 to 8.6 ps, the present reference gives a nominal range of 20.31 ps against a 99.9th percentile of 13.0 ps over 30 samples (lane sigma 2.44 ps), 7.35 ps to spare, and the narrowest sample's margin is 10.06 ps. The largest step over the 30 samples is 1.02 ps and no trimmed skew exceeds 0.44 ps. The stage sigmas there (core 0.96, trim 1.51, latch 1.14 and driver 0.90 ps) are close to the estimate made before from slow_cold's stage sigmas with the trim stage scaled by its delay (about 2.4 ps a lane, 13 ps at the 99.9th percentile). The corners' ranges with the present reference and the same scaled estimate are in Trim range at low R and C, section Standing figure.
 
 .. include:: results.rst
 

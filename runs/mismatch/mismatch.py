@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Runs skew and trim_step over 30 fixed-seed mismatch samples at each corner, then drift on
-the widest samples, and writes runs/mismatch/results.rst."""
+"""Runs skew and trim_step over 30 fixed-seed mismatch samples at each corner and at the crossing
+ss_low_rc, then drift on the widest samples of each corner, and writes runs/mismatch/results.rst."""
 
 import argparse
 import math
@@ -23,6 +23,9 @@ from stages import STAGES, spread  # noqa: E402
 
 CONFIG = "signoff/tubquadphase.toml"
 CORNERS = ("tt", "slow_cold", "fast_hot")
+# crossings run through their own configuration; drift is judged at the corners only
+CROSSINGS = {"ss_low_rc": "runs/crossings/crossings.toml"}
+CONDITIONS = CORNERS + tuple(CROSSINGS)
 OUT = ROOT / "build" / "mismatch"
 RESULTS = ROOT / "runs" / "mismatch" / "results.rst"
 SAMPLES = 30
@@ -101,7 +104,7 @@ def skew_summary(samples):
 
 
 def simulate(benches, corner, samples, jobs, out):
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", str(samples),
+    command = ["signoff", "sim", CROSSINGS.get(corner, CONFIG), *benches, "--corner", corner, "--samples", str(samples),
                "-j", str(jobs), "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (out.parent / f"{out.name}.log").write_text(result.stdout)
@@ -121,11 +124,13 @@ def record(corner, jobs, skip_runs):
     summary = skew_summary(skews)
 
     # drift runs every sample up to the widest, since signoff draws samples in order
-    last = max(summary["widest"])
-    drift_out = OUT / f"{corner}_drift"
-    if not skip_runs:
-        simulate(["drift"], corner, max(2, last), jobs, drift_out)
-    drifts = sample_figures(drift_out / "spec" / "drift", "command.log", ["skew_ps"])
+    drifts = {}
+    if corner not in CROSSINGS:
+        last = max(summary["widest"])
+        drift_out = OUT / f"{corner}_drift"
+        if not skip_runs:
+            simulate(["drift"], corner, max(2, last), jobs, drift_out)
+        drifts = sample_figures(drift_out / "spec" / "drift", "command.log", ["skew_ps"])
 
     table = trim_codes.read_table(make_tables.table_path(corner))
     return {
@@ -139,11 +144,38 @@ def record(corner, jobs, skip_runs):
         "step_sigma": statistics.pstdev([figures["max_step_ps"] for figures in steps.values()]),
         "trim_sigma": statistics.pstdev([figures["delay_code16"] for figures in steps.values()]),
         "drift": {number: drifts[number]["skew_ps"] for number in summary["widest"] if number in drifts},
-        "drift_worst": max(figures["skew_ps"] for figures in drifts.values()),
+        "drift_worst": max((figures["skew_ps"] for figures in drifts.values()), default=None),
         "drift_runs": len(drifts),
         "samples": len(skews),
         "step_samples": len(steps),
     }
+
+
+def read_rows(path, count):
+    """Body rows of the first count list-tables of an earlier record, each row a list of cells."""
+    tables = []
+    rows = None
+    for line in read_lines(path, RecordError):
+        if line.startswith(".. list-table::"):
+            rows = []
+            tables.append(rows)
+        elif rows is not None and line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif rows is not None and line.startswith("     - ") and rows:
+            rows[-1].append(line[len("     - "):])
+    if len(tables) < count or any(not rows for rows in tables[:count]):
+        raise RecordError(f"{path}: expected {count} tables with rows")
+    widths = [{len(row) for row in rows} for rows in tables[:count]]
+    if any(len(width) != 1 for width in widths):
+        raise RecordError(f"{path}: rows of unequal length")
+    return [rows[1:] for rows in tables[:count]]
+
+
+def merge(new, old):
+    """Rows of this run in place of the earlier rows of the same condition, in condition order."""
+    names = {row[0] for row in new}
+    rows = [row for row in old if row[0] not in names] + new
+    return sorted(rows, key=lambda row: CONDITIONS.index(row[0]) if row[0] in CONDITIONS else len(CONDITIONS))
 
 
 def write(records, path):
@@ -161,10 +193,17 @@ def write(records, path):
         widest = ", ".join(f"{number}: {summary['spreads'][number]:.2f} ps, drift "
                            + (f"{item['drift'][number]:.2f} ps" if number in item["drift"] else "not run")
                            for number in summary["widest"])
+        worst_drift = "not run" if item["drift_worst"] is None else f"{item['drift_worst']:.2f} ({item['drift_runs']})"
         trim_rows.append([
             item["corner"], f"{item['trimmed']:.2f}", str(item["trimmed_over_stretch"]),
-            f"{item['step']:.2f} ({item['step_samples']})", f"{item['trim_sigma']:.2f}", widest,
-            f"{item['drift_worst']:.2f} ({item['drift_runs']})"])
+            f"{item['step']:.2f} ({item['step_samples']})", f"{item['trim_sigma']:.2f}", widest, worst_drift])
+
+    # conditions not run this time keep their rows from the earlier record
+    if path.exists():
+        old_spread, old_stage, old_trim = read_rows(path, 3)
+        spread_rows = merge(spread_rows, old_spread)
+        stage_rows = merge(stage_rows, old_stage)
+        trim_rows = merge(trim_rows, old_trim)
 
     spread_table = rst_table(["Corner", "Samples", "Worst spread (ps)", "Lane sigma (ps)",
                               "99.9% spread (ps)", "Trim range (ps)", "Range less 99.9% (ps)",
@@ -177,8 +216,10 @@ def write(records, path):
 -------
 
 Generated by ``runs/mismatch/mismatch.py`` (``make mismatch``) from ``signoff sim {CONFIG}`` over {SAMPLES}
-fixed-seed mismatch samples at each corner (the first five are CI's own), on the netlists that the configuration
-lists (schematic lanes, and the extracted core where its layout is listed). Edges are rising edges at half supply.
+fixed-seed mismatch samples at each corner (the first five are CI's own), and from ``signoff sim
+{CROSSINGS["ss_low_rc"]}`` at the crossing ss_low_rc, on the netlists that the configuration lists (schematic
+lanes, and the extracted core where its layout is listed). A run of some conditions only keeps the other rows of
+the earlier record, and the README says which run made each row. Edges are rising edges at half supply.
 The untrimmed spread is the largest less the smallest lane error with every code at mid-scale. The per-lane sigma
 is taken from the errors of lanes 1 to 3 against lane 0, which carry two lanes' variance, and the 99.9th percentile
 of the four-lane spread is {RANGE_999_SIGMAS} times that sigma for independent normal lanes. The trim range is that of
@@ -194,7 +235,7 @@ the trim output, latch from there to q, driver from q to ph):
 Trimmed skew over the same samples, the largest trim step over the trim_step bench's samples, the trim cell's own
 delay sigma at code 16, and drift (``drift`` bench, trimmed once at 1.8 V and 27 C, then swept over supply and
 temperature) on the two widest samples. Drift is run on every sample up to the widest, because signoff draws
-samples in order.
+samples in order, and at the corners only.
 
 {trim_table}
 """
@@ -204,17 +245,17 @@ samples in order.
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("-j", "--jobs", type=int, default=8)
-    parser.add_argument("--corner", action="append", choices=CORNERS)
+    parser.add_argument("--corner", action="append", choices=CONDITIONS)
     parser.add_argument("--out", type=pathlib.Path, default=RESULTS)
     parser.add_argument("--skip-runs", action="store_true", help="only summarise the runs in build/mismatch")
     arguments = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     try:
-        records = [record(corner, arguments.jobs, arguments.skip_runs) for corner in arguments.corner or CORNERS]
+        records = [record(corner, arguments.jobs, arguments.skip_runs) for corner in arguments.corner or CONDITIONS]
+        write(records, arguments.out)
     except (RecordError, trim_codes.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    write(records, arguments.out)
     print(f"{arguments.out}: {', '.join(item['corner'] for item in records)}")
     return 0
 
