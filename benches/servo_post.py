@@ -7,6 +7,8 @@ FIRST = 0.5e-9
 PERIOD = 5e-9
 EARLY, LATE = 1.0e-9, 2.0e-9
 TAIL = 20
+RAILS = ("low", "high")
+RAMPS = ("replica", "lane")
 
 
 def lock(time, ramp):
@@ -16,28 +18,37 @@ def lock(time, ramp):
     return settled, final, ripple
 
 
-def main():
-    folder = os.environ["SIGNOFF_DIR"]
-    worst = 0.0
-    ripple_worst = 0.0
-    for rail in ("low", "high"):
+def figures(folder):
+    """Lock time, locked slope and ripple of both ramps from each rail, and the worst of them."""
+    found = {}
+    for rail in RAILS:
         try:
-            time, values = read_wrdata(os.path.join(folder, f"servo_{rail}.txt"), ["replica", "lane"])
-            settled, final, replica_ripple = lock(time, values["replica"])
-            _, lane_final, ripple = lock(time, values["lane"])
+            time, values = read_wrdata(os.path.join(folder, f"servo_{rail}.txt"), list(RAMPS))
         except MeasureError as error:
-            print(f"error: {rail} rail: {error}", file=sys.stderr)
-            return 1
-        print(f"lock_from_{rail}_us = {settled * 1e6:.4f}")
-        print(f"slope_from_{rail}_v_per_ns = {final * 1e-9:.4f}")
-        print(f"lane_slope_from_{rail}_v_per_ns = {lane_final * 1e-9:.4f}")
-        # the replica also carries its own comparator's cycle-to-cycle memory, which no lane sees
-        print(f"replica_ripple_from_{rail}_pct = {replica_ripple * 100:.3f}")
-        print(f"ripple_from_{rail}_pct = {ripple * 100:.3f}")
-        worst = max(worst, settled)
-        ripple_worst = max(ripple_worst, ripple)
-    print(f"lock_us = {worst * 1e6:.4f}")
-    print(f"ripple_pct = {ripple_worst * 100:.3f}")
+            raise MeasureError(f"{rail} rail: {error}") from None
+        for ramp in RAMPS:
+            try:
+                settled, final, ripple = lock(time, values[ramp])
+            except MeasureError as error:
+                raise MeasureError(f"{ramp} ramp from the {rail} rail: {error}") from None
+            found[f"{ramp}_lock_from_{rail}_us"] = settled * 1e6
+            found[f"{ramp}_slope_from_{rail}_v_per_ns"] = final * 1e-9
+            found[f"{ramp}_ripple_from_{rail}_pct"] = ripple * 100
+    found["lock_us"] = max(value for name, value in found.items() if "_lock_from_" in name)
+    found["ripple_pct"] = max(value for name, value in found.items() if "_ripple_from_" in name)
+    slopes = [found[f"replica_slope_from_{rail}_v_per_ns"] for rail in RAILS]
+    found["rail_gap_pct"] = abs(slopes[0] - slopes[1]) / min(slopes) * 100
+    return found
+
+
+def main():
+    try:
+        found = figures(os.environ["SIGNOFF_DIR"])
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -85,5 +85,109 @@ Attempt 8: balanced fine steps
 
    The down step is weak with ff devices: as in attempt 7, a longer down source shrinks its step there far more than its current. From the low rail the coarse pump hands over 1.1% below lock at ff_high_rc, and the fine pump then closes only 0.007% a cycle, so after 1.2 us the lane still reads 0.37% below the lock from the high rail (0.6410 against 0.6434 V/ns). The row does not see this, because the loop is within 1% and moves too slowly for the ripple. With ss devices at 1.98 V the same approach closes 0.02% a cycle. Not adopted, so the product netlists are unchanged.
 
-Standing figure
-   The servo is unchanged, and the two crossings stay on the pending list at 0.314% (ff_hot_1v62) and 0.456% (ss_low_rc). The best figures are attempt 8's, 0.134 and 0.212%, with every other condition met, but its down step is weak with ff devices. With this pump the row is at the edge of reach at ss_low_rc. There the fine limit cycle swings some 2.5 steps, so the row needs steps of about 0.07% of slope. Yet slow_cold already takes 2.05 of the 2.5 us that the bench gives the high rail with steps of 0.08 to 0.10%, and a longer down source loses its step with ff devices. What is left to try is to remove the lag of the decision, or a down source whose step holds with ff devices, with a middle step that hands over within a few percent of lock.
+Cause of the lag
+----------------
+
+The lag sits in the sampling flip-flop. ``xsample`` was a TSPC flop with no regenerative stage, and in a bang-bang loop the comparator edge reaches it within a few picoseconds of ``p2`` on every cycle once locked. Its second stage is then only partly discharged, and its third node ``z`` ends at an intermediate level that it holds dynamically into the next cycle. Each marginal sample moves ``z`` a fraction of the way toward the new decision, so ``dec`` integrates the decisions of the last two to three cycles, and at 1.62 V, ss and -20 C it takes intermediate levels (0.28, 0.42 and 0.77 V at the pump window) for whole cycles. The comparator, the sampling instant, the pump window, the bias lines and the hold line were traced in the same run and carry no such memory: the comparator's trip follows the ramp's crossing by 526 to 527 ps in every cycle, ``p2`` reaches the flop within 1 ps, ``vbn`` and ``vbp`` move by under 0.1 mV at lock, and the hold line has no series resistance.
+
+.. figure:: sampler.png
+
+   The sampling flop alone (``signoff sim runs/servo_ripple/servo_ripple.toml sampler --corner ss_low_rc``, schematic, the netlists before the change). A comparator-like edge is held 2.8 ps before ``p2`` after 15 cycles well early and again after 15 cycles well late. With the same input, ``dec`` decays from 1.62 V over eight cycles after the early block, and after the late block it stays at 0 V for four cycles before it creeps up. Both end near 0.2 V with ``z`` at 0.58 V.
+
+.. figure:: lag_before.png
+
+   The servo from the low rail before the change (``signoff sim runs/servo_ripple/servo_ripple.toml trace --corner ss_low_rc``, reltol 1e-4, schematic, netlists of commit db11473), cycles 180 to 229. The slope climbs in down steps for three or four cycles past the decision point, and ``dec`` reaches the rail only in the second or third cycle after the comparator edge has moved. A decision of 1 held for comparator edges up to 33.6 ps after ``p2`` when the previous one was 1, and needed 30 ps or less after a 0, a hysteresis of 3.5 ps or 0.25% of slope.
+
+Numerical part
+   With the bench's default tolerance and no step limit, the ramps' start instants wander by up to a few picoseconds from cycle to cycle (the ramp 0.7 ns in moves by 0.45 to 0.57 mV rms at reltol 3e-4 and 0.20 to 0.26 mV at 1e-4, against the locked loop's own 0.05 to 0.07 mV). A step limit of 50 ps removes it at less cost than a tighter reltol. The servo of commit db11473 run with that step limit and its old lengths still reads 0.269% at ss_low_rc (0.282% on the replica), lock 0.84 us, so about 0.19% of the old 0.456% was numerical and the rest was the lag and the unequal fine steps.
+
+Attempt 9: an arbiter ahead of the sampling flop
+   Two cross-coupled NAND gates in the pump decide whether ``cmp`` or ``p2`` rose first and are cleared while both are low, so they regenerate within the cycle and keep no state. The TSPC flop samples the arbiter's output at ``p2`` delayed by four inverters, when it has settled. The trace at ss_low_rc from the low rail (reltol 1e-4, 1.2 us) read 0.288% on the replica and 0.294% on the lane, against 0.413 and 0.369% in the same deck before, and the decision followed the comparator in the next cycle. The up step (0.25% of slope) was still twice the down step (0.12%).
+
+Attempt 10: a coarse pump timed by the comparator
+   The coarse pump no longer samples the comparator four gates early or late. Its up source runs from ``cmp`` (delayed by two inverters) until the replica latch resets at ``p2``, its down source from ``p2`` until ``cmp`` rises or the next ramp starts, so the coarse charge follows the timing error and shrinks to nothing at the window's edge. The fine up source became L = 2 um. From the high rail the down interval cut the slew from 0.7 to 0.12 us, but the up interval, less the pulse that its gates swallow, left a window of 15 to 19% at ss_low_rc, which the fine steps closed in 100 cycles: 0.214 to 0.257%, lock 0.58 us (ss_low_rc), 0.088 to 0.104%, lock 0.41 us (tt), with reltol 1e-4 and 0.8 us a rail.
+
+Attempt 11: up from the comparator, down from the p2 edge, equal fine steps
+   The up interval starts at ``cmp`` itself and the down interval at the ``p2`` edge, which narrows the window to some 3% at ss_low_rc and 2% at slow_cold, where the swallowed pulse sets it. Both fine sources are L = 3 um, which makes the two fine steps 0.12% each at ss_low_rc and 0.03 to 0.09% elsewhere. The coarse pump stays idle at lock everywhere (its switch gates stay within 0.17 V of their rail). This is the servo adopted, with the figures in the table below.
+
+Attempt 12: a capacitor on the threshold line
+   The comparator's input pair kicks ``vth`` by 100 to 125 mV during each ramp, and the divider restores it in a few nanoseconds. On top of attempt 11, 0.65 pF to ground and 0.35 pF to ``vdd`` on ``vth`` read 0.128% at tt and 0.212% at slow_cold against 0.148 and 0.199% without them (``servo`` at reltol 3e-4 and 0.6 us a rail). The kick is therefore not a cause, and the capacitors were removed.
+
+Figures of the servo adopted
+   ``servo`` bench as it stands (``signoff sim signoff/tubquadphase.toml servo --corner C`` for the corners and ``runs/crossings/crossings.toml`` for the crossings, nominal, schematic netlists). Ripple and lock are the worst of the replica and the lane ramp from both rails. The gap is the difference of the replica's locked slope between the two rails.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Condition
+        - ``servo_ripple`` (%)
+        - ``servo_lock`` (us)
+        - Locked slope, replica and lane (V/ns)
+        - Gap between rails (%)
+      * - tt
+        - 0.046
+        - 0.21
+        - 0.585, 0.599
+        - 0.003
+      * - slow_cold
+        - 0.063
+        - 0.32
+        - 0.565, 0.548
+        - 0.009
+      * - fast_hot
+        - 0.064
+        - 0.12
+        - 0.643, 0.654
+        - 0.009
+      * - ss_low_rc
+        - 0.113
+        - 0.36
+        - 0.514, 0.501
+        - 0.004
+      * - ff_hot_1v62
+        - 0.072
+        - 0.09
+        - 0.550, 0.573
+        - 0.013
+      * - ss_cold_1v98
+        - 0.043
+        - 0.34
+        - 0.657, 0.661
+        - 0.007
+      * - ff_high_rc
+        - 0.030
+        - 0.27
+        - 0.645, 0.657
+        - 0.005
+
+   The two fine steps stay alive everywhere. With ff devices and high R and C the down step is a quarter of the up step (0.013 against 0.049% of slope), so the limit cycle is one step up and three to four down, and both rails lock on 0.6448 V/ns. The arbiter decides some 30 to 45 ps earlier than the old flop, so the servo locks on a higher slope than before: 0.514 against 0.482 V/ns on the replica at ss_low_rc, both with the 50 ps step limit.
+
+   .. figure:: lag_after.png
+
+      The trace deck of the second figure on the servo adopted (reltol 1e-4, schematic). The decision changes in the cycle after the comparator edge crosses ``p2``, and the slope moves by one fine step a cycle. In four of the 50 cycles ``dec`` is still between the rails at the pump window, where the arbiter resolved late, and the pump then moves the line by part of a step.
+
+Bench time
+----------
+
+The bench locks from each rail in its own transient of 0.6 us (120 cycles) with a 50 ps step limit, in place of 1.2 and 2.5 us at reltol 1e-3. Times are ``time`` figures of single-threaded ``signoff sim`` runs on this machine, shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Before (CPU min)
+     - After (CPU min)
+   * - tt
+     - 9.9 (CI run of commit 229229b, a third of 29.6)
+     - 3.2
+   * - slow_cold
+     - 9.9 (as above)
+     - 2.9
+   * - fast_hot
+     - 9.9 (as above)
+     - 3.1
+   * - ss_low_rc
+     - 8.7
+     - 3.0
+
+The three corners of CI take 9.2 CPU minutes against 29.6. The before figures of the corners were not measured again on this machine. A tighter reltol with the old step control costs more and reads worse: at tt, 4.7 minutes and 0.148% at reltol 3e-4, and 7.8 minutes and 0.114% at 1e-4.
