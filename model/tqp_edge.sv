@@ -105,6 +105,18 @@ module tqp_edge #(
     ready = 1'b1;
   end
 
+  // a sweep replaces the trim table and offset between pulses; a pulse uses those present at its p
+  task set_trim(input int code, input real delay);
+    if (code < 0 || code >= CODES)
+      $fatal(1, "tqp_edge: lane %0d has no code %0d", LANE, code);
+    trim_ps[code] = delay;
+    trim_known[code] = 1'b1;
+  endtask
+
+  task set_offset(input real delay);
+    offset_ps = delay;
+  endtask
+
   // t_d(vref), linear between the table's points; no simulation backs a value outside them
   function automatic bit covered(input real volts);
     return points > 1 && volts >= table_vref[0] && volts <= table_vref[points - 1];

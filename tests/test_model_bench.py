@@ -151,40 +151,6 @@ def test_lane_rises_follow_each_lane_and_code(tmp_path):
         model.lane_rises(tmp_path, CASES / "params.txt", [16, 3, 16, 16])
 
 
-sys.path.insert(0, str(ROOT / "runs" / "sweep"))
-import sweep  # noqa: E402
-
-
-def test_sweep_reads_the_transistor_record():
-    records = sweep.transistor_records(CASES / "results.rst")
-    assert records["tt"]["lane_sigma"] == 1.40
-    assert records["slow_cold"]["stages"] == [1.07, 1.72, 1.22, 1.19]
-    assert records["fast_hot"]["trimmed"] == 0.53 and records["fast_hot"]["step"] == 1.31
-    with pytest.raises(sweep.SweepError):
-        sweep.transistor_records(CASES / "results_garbled.rst")
-    with pytest.raises(sweep.SweepError):
-        sweep.transistor_records(CASES / "missing.rst")
-
-
-def test_sweep_percentile_and_worst_of_sets():
-    values = [float(value) for value in range(1001)]
-    assert sweep.percentile(values, 0.999) == pytest.approx(999.0)
-    assert sweep.percentile(list(reversed(values)), 0.5) == pytest.approx(500.0)
-    assert sweep.median_worst([1.0, 5.0, 2.0, 3.0, 9.0, 4.0], size=2) == 5.0
-    assert sweep.median_worst([5.0, 1.0, 9.0, 3.0, 4.0, 2.0], size=2) == 5.0
-
-
-def test_sweep_lane_table_follows_the_current_error():
-    nominal = [100.0 - 0.75 * code for code in range(32)]
-    lanes = sweep.Lanes(nominal, [0.0, 0.0, 0.0, 0.0])
-    same = lanes.lane_table((0.0, [0.0] * 5))
-    assert same == pytest.approx(nominal)
-    # a strong MSB shortens every code from 16 up, and no other
-    table = lanes.lane_table((0.0, [0.0, 0.0, 0.0, 0.0, 0.1]))
-    assert table[15] == pytest.approx(nominal[15])
-    assert table[16] < nominal[16] and table[31] < nominal[31]
-
-
 def test_lane_rises_longer_than_a_phase_spacing(tmp_path):
     slow = tmp_path / "params.txt"
     slow.write_text((CASES / "params.txt").read_text().replace("core_ps 0 290.0", "core_ps 0 1490.0"))

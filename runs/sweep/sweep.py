@@ -2,36 +2,46 @@
 """Trims the model over mismatch draws at each corner and writes runs/sweep/README.rst."""
 
 import argparse
+import hashlib
 import pathlib
 import random
 import re
+import resource
 import statistics
+import subprocess
 import sys
 import tempfile
+import time
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from records import ROOT, read_lines, rst_table  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "trim"))
+sys.path.insert(0, str(ROOT / "runs" / "sweep"))
 
+import make_lane_tables  # noqa: E402
 import make_tables  # noqa: E402
-import model  # noqa: E402
 import trim_codes  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 RESULTS = ROOT / "runs" / "mismatch" / "results.rst"
 README = ROOT / "runs" / "sweep" / "README.rst"
+SOURCES = ("model/tqp_logic.sv", "model/tqp_edge.sv", "model/tubquadphase.sv", "runs/sweep/sweep_tb.sv")
 DRAWS = 5000
 SAMPLES = 30
 SEED = 20261223
+LANES = 4
 MID_SCALE = [16, 16, 16, 16]
 REFINEMENTS = 2
 BITS = 5
-CHECKED_DRAWS = 3
 # fit draws per trial sigma; the fitted figure is a median over 30-draw sets
 FIT_SETS = 200
+# largest difference between a model edge and the sum of its terms; Icarus rounds each delay to 1 fs
+TOLERANCE_PS = 1e-3
+# the record prints the range rounded to 0.01 ps
+RANGE_TOLERANCE_PS = 0.006
+EDGE_LINE = re.compile(r"^edges (\d+)((?: [-+]?[0-9]+\.[0-9]+){4})$")
 
 
 class SweepError(Exception):
@@ -94,17 +104,13 @@ def current_law(table):
     return best[1:]
 
 
-class Lanes:
-    """Mismatch model of a corner: each lane's trim table from per-bit current errors and
-    offsets of the core, latch and driver stages."""
+class Law:
+    """A delay table read as d0 + K / (B + code), B being the base current in DAC units, and the
+    same table with each code's current-dependent delay scaled by that code's current error."""
 
-    def __init__(self, table, stages):
+    def __init__(self, table):
         self.table = table
         _, self.charge, self.base = current_law(table)
-        self.core, _, self.latch, self.driver = stages
-        self.unit = 0.0
-        self.msb = 0.0
-        self.base_sigma = 0.0
 
     def current(self, code, errors):
         base, bits = errors
@@ -114,24 +120,39 @@ class Lanes:
                 total += (1 << bit) * bits[bit]
         return total
 
-    def draw_trim(self, generator):
-        """Relative errors of the base and of each bit's current; the MSB has its own sigma."""
-        bits = [generator.gauss(0.0, self.unit / (1 << bit) ** 0.5) for bit in range(BITS - 1)]
-        bits.append(generator.gauss(0.0, self.msb))
-        return generator.gauss(0.0, self.base_sigma), bits
-
-    def lane_table(self, errors):
-        """Nominal table with each code's current-dependent delay scaled by its current error."""
+    def perturbed(self, errors):
         table = []
         for code, delay in enumerate(self.table):
             units = self.base + code
             table.append(delay - self.charge / units * self.current(code, errors) / units)
         return table
 
+
+class Lanes:
+    """Mismatch model of a corner. A lane's table is its delay against code inside the macro with
+    per-bit current errors, and its offsets are those of the core, latch and driver stages. The
+    trim cell's own table (the trim_step bench's) serves only to fit the bits' sigma."""
+
+    def __init__(self, trim_table, lane_table, stages):
+        self.trim = Law(trim_table)
+        self.lane = Law(lane_table)
+        self.core, _, self.latch, self.driver = stages
+        self.unit = 0.0
+        self.msb = 0.0
+        self.base_sigma = 0.0
+        self.fitted_step = 0.0
+
+    def draw_trim(self, generator):
+        """Relative errors of the base and of each bit's current; the MSB has its own sigma."""
+        bits = [generator.gauss(0.0, self.unit / (1 << bit) ** 0.5) for bit in range(BITS - 1)]
+        bits.append(generator.gauss(0.0, self.msb))
+        return generator.gauss(0.0, self.base_sigma), bits
+
     def draw(self, generator):
-        tables = [self.lane_table(self.draw_trim(generator)) for _ in range(4)]
-        offsets = [generator.gauss(0.0, self.core) + generator.gauss(0.0, self.latch)
-                   + generator.gauss(0.0, self.driver) for _ in range(4)]
+        """Four lanes' tables and their (core, latch, driver) offsets."""
+        tables = [self.lane.perturbed(self.draw_trim(generator)) for _ in range(LANES)]
+        offsets = [(generator.gauss(0.0, self.core), generator.gauss(0.0, self.latch),
+                    generator.gauss(0.0, self.driver)) for _ in range(LANES)]
         return tables, offsets
 
 
@@ -139,30 +160,125 @@ def largest_step(table):
     return max(abs(table[code + 1] - table[code]) for code in range(trim_codes.CODES - 1))
 
 
-def edges(tables, offsets, codes):
-    """Rising edges of the four phases in ps, as the model's edge part gives them, less the common delay."""
-    return {f"ph{lane}": lane * trim_codes.PERIOD_PS / 4 + tables[lane][codes[lane]] + offsets[lane]
-            for lane in range(4)}
+def summed_edges(tables, offsets, codes):
+    """Rising edges after p0 in ps as the sum of the model's terms, to check its edges against."""
+    return {f"ph{lane}": lane * trim_codes.PERIOD_PS / LANES + tables[lane][codes[lane]] + sum(offsets[lane])
+            for lane in range(LANES)}
 
 
-def trim(nominal, tables, offsets):
-    """The skew bench's procedure: solve from mid-scale, then refine up to twice."""
-    first = edges(tables, offsets, MID_SCALE)
-    codes = trim_codes.solve(nominal, first, list(MID_SCALE))
-    last = edges(tables, offsets, codes)
-    for _ in range(REFINEMENTS):
-        refined = trim_codes.refine(nominal, last, codes)
-        if refined == codes:
+def write_draws(path, draws):
+    lines = [f"draws {len(draws)}"]
+    for number, (tables, offsets) in enumerate(draws):
+        lines.append(f"draw {number}")
+        for lane in range(LANES):
+            lines.append(f"offset_ps {lane} " + " ".join(f"{value:.6f}" for value in offsets[lane]))
+            lines.append(f"trim_ps {lane} " + " ".join(f"{value:.6f}" for value in tables[lane]))
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def write_codes(path, codes):
+    lines = [f"draws {len(codes)}"]
+    lines += [f"codes {number} " + " ".join(str(code) for code in own) for number, own in enumerate(codes)]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
+def read_edges(path, count):
+    """Each draw's rising edges of ph0 to ph3, in ps after p0, from the testbench's file."""
+    lines = read_lines(path, SweepError)
+    if len(lines) != count + 1 or lines[-1] != f"done {count}":
+        raise SweepError(f"{path}: expected {count} draws and a done line")
+    edges = []
+    for number, line in enumerate(lines[:-1]):
+        match = EDGE_LINE.match(line)
+        if not match or int(match.group(1)) != number:
+            raise SweepError(f"{path}: line {number + 1} is not the edges of draw {number}")
+        edges.append(dict(zip(trim_codes.PHASES, (float(value) for value in match.group(2).split()))))
+    return edges
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+class Model:
+    """The SystemVerilog model under runs/sweep/sweep_tb.sv in Icarus, one run a trim pass."""
+
+    def __init__(self, folder):
+        self.folder = pathlib.Path(folder)
+        self.binary = self.folder / "sweep_tb.vvp"
+        command = ["iverilog", "-g2012", "-o", str(self.binary), *(str(ROOT / name) for name in SOURCES)]
+        build = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        if build.returncode != 0:
+            raise SweepError(f"iverilog exited with {build.returncode}: {build.stdout.strip()}")
+        # the lanes' own delays are zero, so each edge is the draw's trim delay and offsets
+        self.parameters = self.folder / "base_params.txt"
+        lines = [f"core_ps {lane} 0.0" for lane in range(LANES)]
+        lines += ["trim_to_ph_ps 0.0", "slope_v_per_ns 0.6", "t_d_ps 0.3 500.0", "t_d_ps 1.3 500.0"]
+        self.parameters.write_text("\n".join(lines) + "\n")
+        self.runs = []
+
+    def run(self, name, draws_path, codes):
+        """Edges of every draw at its codes; the run's CPU seconds are kept in runs."""
+        codes_path = self.folder / f"{name}_codes.txt"
+        edges_path = self.folder / f"{name}_edges.txt"
+        write_codes(codes_path, codes)
+        edges_path.unlink(missing_ok=True)
+        before = children_cpu()
+        command = ["vvp", "-n", str(self.binary), f"+params={self.parameters}",
+                   f"+draws={pathlib.Path(draws_path).resolve()}", f"+codes={codes_path}", f"+edges={edges_path}"]
+        run = subprocess.run(command, cwd=self.folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        cpu = children_cpu() - before
+        if run.returncode != 0 or re.search(r"^(ERROR|FATAL)", run.stdout, re.MULTILINE):
+            raise SweepError(f"{name}: the model run failed (vvp exited with {run.returncode}): "
+                             f"{run.stdout.strip()[-400:]}")
+        edges = read_edges(edges_path, len(codes))
+        self.runs.append((name, len(codes), cpu))
+        return edges
+
+
+def check_edges(name, draws, codes, edges):
+    """Every model edge against the sum of its terms."""
+    for number, ((tables, offsets), own, found) in enumerate(zip(draws, codes, edges)):
+        expected = summed_edges(tables, offsets, own)
+        for phase in trim_codes.PHASES:
+            if abs(found[phase] - expected[phase]) > TOLERANCE_PS:
+                raise SweepError(f"{name}: draw {number}: the model's {phase} rises at {found[phase]:.6f} ps, "
+                                 f"its terms add up to {expected[phase]:.6f} ps")
+
+
+def trim(model, corner, nominal, draws, draws_path):
+    """The skew bench's procedure on every draw: solve from mid-scale, then refine by one code up to
+    twice, each time after a new measurement. Returns the first edges, the codes and the last edges."""
+    def measure(name, codes):
+        edges = model.run(f"{corner}_{name}", draws_path, codes)
+        check_edges(f"{corner} {name}", draws, codes, edges)
+        return edges
+
+    codes = [list(MID_SCALE) for _ in draws]
+    first = measure("mid_scale", codes)
+    codes = [trim_codes.solve(nominal, edges, list(MID_SCALE)) for edges in first]
+    last = measure("solved", codes)
+    refining = [True] * len(draws)
+    for number in range(1, REFINEMENTS + 1):
+        refined = [trim_codes.refine(nominal, edges, own) if active else own
+                   for edges, own, active in zip(last, codes, refining)]
+        refining = [new != old for new, old in zip(refined, codes)]
+        if not any(refining):
             break
         codes = refined
-        last = edges(tables, offsets, codes)
+        last = measure(f"refined{number}", codes)
     return first, codes, last
+
+
+def worst_of_sets(values, size=SAMPLES):
+    """The largest value of each whole set of size draws."""
+    return [max(values[start:start + size]) for start in range(0, len(values) - size + 1, size)]
 
 
 def median_worst(values, size=SAMPLES):
     """Median over sets of size draws of each set's largest value."""
-    sets = [max(values[start:start + size]) for start in range(0, len(values) - size + 1, size)]
-    return statistics.median(sets)
+    return statistics.median(worst_of_sets(values, size))
 
 
 def solve_rising(trial, target, start=0.2, rounds=20):
@@ -182,43 +298,27 @@ def solve_rising(trial, target, start=0.2, rounds=20):
 
 
 def fit(lanes, record, generator):
-    """Unit sigma (the MSB's is the same per unit) so that the largest step over 30 draws has the
-    transistor samples' value, then the base sigma so that the trim stage's sigma at mid-scale
-    has theirs."""
+    """Unit sigma (a quarter of it for the MSB) so that the largest step of the trim cell's table over
+    30 draws has the trim_step samples' value, then the base sigma so that the sigma of the lane's
+    delay at mid-scale has the value of the trim stage in the skew samples."""
     target_step = record["step"]
     target_trim = record["stages"][1]
 
     def trial_steps(unit):
         lanes.unit, lanes.msb = unit, unit / 4
-        return median_worst([largest_step(lanes.lane_table(lanes.draw_trim(generator)))
+        return median_worst([largest_step(lanes.trim.perturbed(lanes.draw_trim(generator)))
                              for _ in range(FIT_SETS * SAMPLES)])
 
     unit = solve_rising(trial_steps, target_step)
     lanes.unit, lanes.msb = unit, unit / 4
+    lanes.fitted_step = trial_steps(unit)
 
     def trial_sigma(sigma):
         lanes.base_sigma = sigma
-        return statistics.pstdev([lanes.lane_table(lanes.draw_trim(generator))[16]
+        return statistics.pstdev([lanes.lane.perturbed(lanes.draw_trim(generator))[16]
                                   for _ in range(FIT_SETS * SAMPLES)])
 
     lanes.base_sigma = solve_rising(trial_sigma, target_trim)
-
-
-def check_against_model(corner, tables, offsets, codes, folder):
-    """Rising edges of the SystemVerilog model for one draw, against the sweep's own sum."""
-    parameters = pathlib.Path(folder) / f"{corner}_params.txt"
-    lines = [f"core_ps {lane} 0.0" for lane in range(4)]
-    lines += [f"trim_ps {lane} {code} {tables[lane][code]:.6f}" for lane in range(4) for code in range(32)]
-    lines += [f"offset_ps {lane} {offsets[lane]:.6f}" for lane in range(4)]
-    lines += ["trim_to_ph_ps 0.0", "slope_v_per_ns 0.6", "t_d_ps 0.3 500.0", "t_d_ps 1.3 500.0"]
-    parameters.write_text("\n".join(lines) + "\n")
-    found = model.lane_rises(folder, parameters, codes)
-    expected = edges(tables, offsets, codes)
-    for lane in range(4):
-        own = expected[f"ph{lane}"] - lane * trim_codes.PERIOD_PS / 4
-        if abs(found[lane] - own) > 1e-3:
-            raise SweepError(f"{corner}: the model's lane {lane} rises {found[lane]:.4f} ps after its p, "
-                             f"the sweep has {own:.4f} ps")
 
 
 def percentile(values, share):
@@ -229,42 +329,60 @@ def percentile(values, share):
     return ordered[low] + (ordered[high] - ordered[low]) * (position - low)
 
 
-def sweep(corner, record, draws, folder):
+def lane_sigma(edges):
+    """Per-lane sigma of the untrimmed edge, from lanes 1 to 3 against lane 0."""
+    errors = [error for own in edges for error in trim_codes.lane_errors(own)[1:]]
+    return statistics.pstdev(errors) / 2 ** 0.5
+
+
+def lane_table(corner):
+    """The lane's delay against code in the macro, refused once a circuit on its path has changed."""
+    path = make_lane_tables.table_path(corner)
+    try:
+        stale = make_lane_tables.stale_sources(path)
+    except make_lane_tables.LaneTableError as error:
+        raise SweepError(str(error)) from None
+    if stale:
+        raise SweepError(f"{path} was made before {', '.join(stale)} changed; "
+                         "rerun runs/sweep/make_lane_tables.py")
+    return trim_codes.read_table(path)
+
+
+def check_record(corner, record, nominal):
+    """The transistor record must come from the circuits of the trim table; it gives that table's range."""
+    found = trim_codes.trim_range(nominal)
+    if abs(found - record["range"]) > RANGE_TOLERANCE_PS:
+        raise SweepError(f"{RESULTS.relative_to(ROOT)} was made with a trim range of {record['range']:.2f} ps at "
+                         f"{corner}, where {make_tables.table_path(corner).relative_to(ROOT)} has {found:.2f} ps; "
+                         "rerun make mismatch on the present circuits")
+
+
+def sweep(model, corner, record, draws_count, folder):
     nominal = trim_codes.read_table(make_tables.table_path(corner))
-    lanes = Lanes(nominal, record["stages"])
+    check_record(corner, record, nominal)
+    lanes = Lanes(nominal, lane_table(corner), record["stages"])
     generator = random.Random(f"{SEED}-{corner}")
     fit(lanes, record, generator)
 
-    spreads, trimmed, steps = [], [], []
-    for draw in range(draws):
-        tables, offsets = lanes.draw(generator)
-        first, codes, last = trim(nominal, tables, offsets)
-        if draw < CHECKED_DRAWS:
-            check_against_model(corner, tables, offsets, codes, folder)
-        spreads.append(max(trim_codes.lane_errors(first)) - min(trim_codes.lane_errors(first)))
-        trimmed.append(trim_codes.worst_skew(trim_codes.lane_errors(last)))
-        steps.append(largest_step(tables[0]))
+    draws = [lanes.draw(generator) for _ in range(draws_count)]
+    draws_path = pathlib.Path(folder) / f"{corner}_draws.txt"
+    write_draws(draws_path, draws)
+    first, _, last = trim(model, corner, nominal, draws, draws_path)
 
+    spreads = [max(errors) - min(errors) for errors in map(trim_codes.lane_errors, first)]
+    trimmed = [trim_codes.worst_skew(trim_codes.lane_errors(edges)) for edges in last]
     trim_range = trim_codes.trim_range(nominal)
     spread_999 = percentile(spreads, 0.999)
     return {
-        "corner": corner, "draws": draws, "lanes": lanes, "range": trim_range,
+        "corner": corner, "draws": draws_count, "lanes": lanes, "range": trim_range, "sigma": lane_sigma(first),
         "spread_999": spread_999, "margin": trim_range - spread_999, "spread_max": max(spreads),
-        "trimmed_median": statistics.median(trimmed), "trimmed_999": percentile(trimmed, 0.999),
-        "trimmed_max": max(trimmed), "trimmed_over": sum(1 for value in trimmed if value > 3.0),
-        "trimmed_30": median_worst(trimmed), "step_30": median_worst(steps),
+        "trimmed_median": statistics.median(trimmed), "trimmed_90": percentile(trimmed, 0.9),
+        "trimmed_999": percentile(trimmed, 0.999), "trimmed_max": max(trimmed),
+        "trimmed_over": sum(1 for value in trimmed if value > 3.0),
+        "trimmed_30": median_worst(trimmed), "trimmed_30_90": percentile(worst_of_sets(trimmed), 0.9),
+        "step_30": lanes.fitted_step,
         "spread_30": median_worst(spreads),
     }
-
-
-def lane_sigma(lanes, nominal, generator, draws):
-    """Per-lane sigma of the untrimmed edge at mid-scale, from lanes 1 to 3 against lane 0."""
-    errors = []
-    for _ in range(draws):
-        tables, offsets = lanes.draw(generator)
-        found = trim_codes.lane_errors(edges(tables, offsets, MID_SCALE))
-        errors += found[1:]
-    return statistics.pstdev(errors) / 2 ** 0.5
 
 
 def compare(name, model_value, transistor_value):
@@ -276,11 +394,27 @@ def compare(name, model_value, transistor_value):
     return text
 
 
-def write(results, records, path=README):
-    sigma_rows, spread_rows, trim_rows, notes = [], [], [], []
+def digest(path):
+    try:
+        return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()[:16]
+    except OSError as failure:
+        raise SweepError(f"{path}: {failure.strerror}") from None
+
+
+def icarus_version():
+    found = subprocess.run(["iverilog", "-V"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    return found.stdout.splitlines()[0].strip() if found.stdout else "unknown"
+
+
+def write(results, records, runs, total_cpu, draws, path=README):
+    table_rows, sigma_rows, spread_rows, trim_rows, notes = [], [], [], [], []
     for item in results:
         corner, lanes, record = item["corner"], item["lanes"], records[item["corner"]]
-        sigma_rows.append([corner, f"{lanes.base}", f"{lanes.unit * 100:.2f}", f"{lanes.msb * 100:.2f}",
+        trim_range = trim_codes.trim_range(lanes.trim.table)
+        lane_range = trim_codes.trim_range(lanes.lane.table)
+        table_rows.append([corner, f"{trim_range:.2f}", f"{lane_range:.2f}", f"{lane_range / trim_range:.3f}",
+                           f"{largest_step(lanes.trim.table):.2f}", f"{largest_step(lanes.lane.table):.2f}"])
+        sigma_rows.append([corner, f"{lanes.lane.base}", f"{lanes.unit * 100:.2f}", f"{lanes.msb * 100:.2f}",
                            f"{lanes.base_sigma * 100:.3f}", f"{lanes.core:.2f}", f"{lanes.latch:.2f}",
                            f"{lanes.driver:.2f}"])
         spread_rows.append([corner, str(item["draws"]), f"{item['sigma']:.2f} ({record['lane_sigma']:.2f})",
@@ -288,64 +422,84 @@ def write(results, records, path=README):
                             f"{item['spread_999']:.2f}", f"{item['spread_max']:.2f}", f"{item['range']:.2f}",
                             f"{item['margin']:.2f}"])
         trim_rows.append([corner, f"{item['step_30']:.2f} ({record['step']:.2f})",
-                          f"{item['trimmed_30']:.2f} ({record['trimmed']:.2f})", f"{item['trimmed_median']:.2f}",
-                          f"{item['trimmed_999']:.2f}", f"{item['trimmed_max']:.2f}", str(item["trimmed_over"])])
+                          f"{item['trimmed_30']:.2f} ({record['trimmed']:.2f})", f"{item['trimmed_30_90']:.2f}",
+                          f"{item['trimmed_median']:.2f}",
+                          f"{item['trimmed_90']:.2f}", f"{item['trimmed_999']:.2f}", f"{item['trimmed_max']:.2f}",
+                          str(item["trimmed_over"])])
         notes.append(f"At {corner}, " + "; ".join([
-            compare("the largest step over 30 draws", item["step_30"], record["step"]),
             compare("the worst trimmed skew over 30 draws", item["trimmed_30"], record["trimmed"]),
             compare("the per-lane sigma", item["sigma"], record["lane_sigma"]),
         ]) + ".")
 
+    lane_table = rst_table(["Corner", "Trim table range (ps)", "Lane range in the macro (ps)", "Ratio",
+                            "Trim table largest step (ps)", "Lane largest step (ps)"], table_rows)
     sigma_table = rst_table(["Corner", "Base (units)", "Unit sigma (%)", "MSB sigma (%)", "Base sigma (%)",
                              "Core (ps)", "Latch (ps)", "Driver (ps)"], sigma_rows)
     spread_table = rst_table(["Corner", "Draws", "Lane sigma (ps)", "Worst spread of 30 (ps)",
                               "99.9% spread (ps)", "Widest spread (ps)", "Trim range (ps)",
                               "Range less 99.9% (ps)"], spread_rows)
-    trim_table = rst_table(["Corner", "Largest step of 30 (ps)", "Trimmed skew, worst of 30 (ps)",
-                            "Trimmed skew, median (ps)", "Trimmed skew, 99.9% (ps)", "Trimmed skew, worst (ps)",
-                            "Draws over 3 ps"], trim_rows)
+    trim_table = rst_table(["Corner", "Largest trim cell step of 30 (ps)", "Trimmed skew, worst of 30 (ps)",
+                            "Worst of 30, 90% of sets (ps)",
+                            "Trimmed skew, median (ps)", "Trimmed skew, 90% (ps)", "Trimmed skew, 99.9% (ps)",
+                            "Trimmed skew, worst (ps)", "Draws over 3 ps"], trim_rows)
+    run_table = rst_table(["Icarus run", "Draws", "CPU (s)"],
+                          [[name, str(count), f"{cpu:.1f}"] for name, count, cpu in runs])
+    icarus_cpu = sum(cpu for *_, cpu in runs)
+    inputs = [make_tables.table_path(item["corner"]) for item in results]
+    inputs += [make_lane_tables.table_path(item["corner"]) for item in results] + [RESULTS]
+    inputs += [ROOT / name for name in SOURCES]
+    input_table = rst_table(["Input", "SHA-256 (first 16 digits)"],
+                            [[f"``{pathlib.Path(name).relative_to(ROOT)}``", digest(name)] for name in inputs])
     note_text = "\n\n".join(notes)
-    low = [item["corner"] for item in results if item["trimmed_30"] < 0.75 * records[item["corner"]]["trimmed"]]
-    if low:
-        note_text += (
-            f"\n\nAt {' and '.join(low)} the model trims better than the transistors, so its trimmed-skew tail is "
-            "not a bound there. A model lane's delay differs from the nominal table only by its current errors "
-            "and a constant offset, so anything else that moves a transistor lane's delay against code, such as "
-            "a latch delay that follows the slew of the trim output, is missing from it.")
-    close = all(abs(item["sigma"] / records[item["corner"]]["lane_sigma"] - 1) <= 0.25 for item in results)
-    if close:
-        note_text += (" The spread and the range margin rest on the lane sigma, which the model reproduces "
-                      "within a quarter at every corner.")
     text = f"""Mismatch sweep of the model
 ===========================
 
-Generated by ``runs/sweep/sweep.py`` (``make sweep``) from the 30-sample records of ``runs/mismatch/results.rst``
-and the nominal trim tables in ``trim/tables``. Each draw gives four lanes their own trim table and their own
-rising-edge offset. A lane's table is the corner's nominal table with each code's current-dependent delay,
-``K / (B + code)`` fitted to that table, scaled by the relative error of the code's current. That current is the
-base of ``B`` units plus the set bits, and each bit has its own error: bits 0 to 3 a unit sigma divided by the root
-of their unit count, the MSB a quarter of the unit sigma, and the base its own sigma. The core, latch and driver
-offsets are normal with the per-stage sigmas of the transistor samples. The edges are those of the model's edge
-part, which adds the lane's trim delay at its code to its offset. The first draws of each corner are also run
-through the SystemVerilog model in Icarus, and the sweep stops if any of its rising edges differs from the sum
-used here by more than 1 fs.
+This file is written by ``runs/sweep/sweep.py`` (``make sweep``); only its last section, the record of the
+trimmed skew, is kept by hand in ``runs/sweep/trimmed_skew.rst`` and included. The sweep draws the mismatch
+of the four lanes {draws} times at each corner, with sigmas fitted to the 30-sample transistor records of
+``runs/mismatch/results.rst``, and trims every draw through the SystemVerilog model in Icarus.
 
-Every draw is trimmed as the ``skew`` bench trims: ``trim/trim_codes.py`` solves from mid-scale with the corner's
-nominal table and then refines by one code up to twice, each time after a new measurement of the edges.
+Model
+-----
+
+Each draw gives every lane its own delay table and its own core, latch and driver offsets. A lane's table is the
+delay from ``p`` rising to ``ph`` rising against code inside the whole macro without mismatch (``runs/sweep/tables``,
+made by ``runs/sweep/make_lane_tables.py`` from the ``lane_tables`` bench, the mean of the four lanes), with each
+code's current-dependent delay, ``K / (B + code)`` fitted to that table, scaled by the relative error of the code's
+current. That current is the base of ``B`` units plus the set bits, and each bit has its own error: bits 0 to 3 a
+unit sigma divided by the root of their unit count, the MSB a quarter of the unit sigma, and the base its own
+sigma. The core, latch and driver offsets are normal with the per-stage sigmas of the transistor samples. The
+sweep refuses a lane table made before any circuit on the lane's rising edge changed.
+
+The trim procedure does not see these tables. Every draw is trimmed as the ``skew`` bench trims:
+``trim/trim_codes.py`` solves from mid-scale with the corner's table in ``trim/tables`` (the trim cell alone in the
+``trim_step`` bench) and then refines by one code up to twice, each time after a new measurement of the edges.
+The lane in the macro has a wider range than the trim cell in its own bench, and none of the bench's steps
+that go backwards:
+
+{lane_table}
+
+``sweep.py`` writes every draw's tables and offsets to one file and each pass's codes to another, and
+``runs/sweep/sweep_tb.sv`` loads them into the model's lanes (``tqp_edge``), one ring period a draw, and writes
+the rising edges of the four phases. That makes one Icarus run for the mid-scale pass, one for the solved codes
+and one for each refinement that moves any draw. Every edge of every run is checked against the sum of the
+draw's table entry and offsets, and the sweep stops on a difference of more than 1 fs. All figures below are the
+model's edges.
 
 Fitting
 -------
 
-The unit sigma is set so that the largest step of one lane's table, taken as the worst of 30 draws and then as
-the median over many sets of 30, equals the largest step of the 30 ``trim_step`` samples. The base sigma is then
-set so that the sigma of the delay at code 16 equals the trim stage's sigma in the 30 ``skew`` samples.
+The unit sigma is set so that the largest step of the trim cell's table (the ``trim/tables`` table with the
+draw's current errors), taken as the worst of 30 draws and then as the median over many sets of 30, equals the
+largest step of the 30 ``trim_step`` samples. The base sigma is then set so that the sigma of the lane's delay at
+code 16 equals the trim stage's sigma in the 30 ``skew`` samples. Base is in units of the lane table's fit.
 
 {sigma_table}
 
 Spread and range
 ----------------
 
-The spread is the largest less the smallest lane error at mid-scale, and the range is that of the nominal table.
+The spread is the largest less the smallest lane error at mid-scale, and the range is that of the trim table.
 The per-lane sigma comes from lanes 1 to 3 against lane 0, as in the transistor record. Transistor figures are in
 parentheses. Figures taken over 30 draws are medians over sets of 30, for comparison with one set of 30 samples.
 The three corners are swept. The crossing of ss devices with low R and C, where the range is shortest
@@ -356,15 +510,28 @@ The three corners are swept. The crossing of ss devices with low R and C, where 
 Trimmed skew
 ------------
 
+The largest step is fitted and agrees by construction. The trimmed skew and the lane sigma are not fitted.
+Differences of more than a quarter are stated. The 90% of sets is the 90th percentile, over the sets of 30 draws,
+of each set's worst trimmed skew, which shows how far one set of 30 samples can fall from the median set.
+
 {trim_table}
 
-Comparison with the transistor samples
---------------------------------------
-
-The largest step is fitted, so it agrees by construction. The trimmed skew and the lane sigma are not fitted.
-Differences of more than a quarter are stated.
-
 {note_text}
+
+Run
+---
+
+Made by ``make sweep`` (``python3 runs/sweep/sweep.py --draws {draws}``, seed {SEED}) with {icarus_version()} from
+the inputs below, whose digests name the condition of the run. The same inputs give the same figures.
+
+{input_table}
+
+{run_table}
+
+The sweep took {total_cpu:.0f} s of CPU, {icarus_cpu:.0f} s of it in the Icarus runs and the rest in Python
+(fitting, drawing, writing the files and choosing the codes).
+
+.. include:: trimmed_skew.rst
 """
     path.write_text(text)
 
@@ -372,27 +539,29 @@ Differences of more than a quarter are stated.
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--draws", type=int, default=DRAWS, help=f"mismatch draws a corner (default {DRAWS})")
+    parser.add_argument("--out", type=pathlib.Path, default=README, help="record to write")
+    parser.add_argument("--corner", action="append", choices=CORNERS, help="sweep only these corners")
     args = parser.parse_args()
     if args.draws < 2000:
         print("error: at least 2000 draws a corner", file=sys.stderr)
         return 1
+    started = time.process_time() + children_cpu()
     try:
         records = transistor_records()
         results = []
         with tempfile.TemporaryDirectory(prefix="tqp_sweep_") as folder:
-            for corner in CORNERS:
-                item = sweep(corner, records[corner], args.draws, folder)
-                nominal = trim_codes.read_table(make_tables.table_path(corner))
-                item["sigma"] = lane_sigma(item["lanes"], nominal, random.Random(f"{SEED}-{corner}-sigma"),
-                                           args.draws)
+            model = Model(folder)
+            for corner in args.corner or CORNERS:
+                item = sweep(model, corner, records[corner], args.draws, folder)
                 results.append(item)
                 print(f"{corner}: 99.9% spread {item['spread_999']:.2f} ps, margin {item['margin']:.2f} ps, "
-                      f"trimmed skew worst {item['trimmed_max']:.2f} ps")
-        write(results, records)
-    except (SweepError, trim_codes.TrimError, model.ModelError, model.MeasureError) as error:
+                      f"trimmed skew worst of 30 {item['trimmed_30']:.2f} ps, worst {item['trimmed_max']:.2f} ps")
+        total = time.process_time() + children_cpu() - started
+        write(results, records, model.runs, total, args.draws, args.out)
+    except (SweepError, trim_codes.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"wrote {README.relative_to(ROOT)}")
+    print(f"wrote {args.out}")
     return 0
 
 
