@@ -3,7 +3,8 @@ import pathlib
 import sys
 
 from macro_trim import Macro, main, report
-from noise_charge import read_spectrum, timing_error
+from measure import MeasureError, read_wrdata
+from noise_charge import edge_window, read_spectrum, timing_error
 from spice_pipe import Ngspice, SpiceError, write_deck
 
 # stages of ph0's rising edge: name, node in the whole macro, its edge, and the
@@ -33,7 +34,6 @@ STAGES = [
      "xs{n} vdd ph{n} vdd 0 tqp_driver", "ph{n}", []),
 ]
 
-EDGE_START = 0.05
 # every stage's edge falls within this time before ph0 rises, and 800 MHz nodes cross
 # each way only once in it
 LOOKBACK = 1.0e-9
@@ -51,20 +51,20 @@ def windows(macro):
     """Time each node takes from its rail to half supply on the edge that makes ph0 rise."""
     netlist = pathlib.Path(macro.env["netlist"]).read_text()
     nodes = {stage[0]: core_node(stage[1], netlist) for stage in STAGES}
-    macro.spice.command("save " + " ".join(f"v({node})" for node in nodes.values()))
+    macro.spice.keep("save " + " ".join(f"v({node})" for node in nodes.values()))
     edges = macro.edges((16, 16, 16, 16))
     target = edges["ph0"] * 1e-12
-    half = macro.vdd / 2
+
+    waves = pathlib.Path(macro.env["dir"]) / "jitter_stages.txt"
+    macro.spice.checked(f"wrdata {waves} " + " ".join(f"v({node})" for node in nodes.values()))
+    time, values = read_wrdata(waves, list(nodes))
     result = {}
     for name, _, direction, *_ in STAGES:
-        node = nodes[name]
-        start = EDGE_START * macro.vdd if direction == "rise" else (1 - EDGE_START) * macro.vdd
-        window = f"{direction}=1 from={target - LOOKBACK:.6e} to={target + 50e-12:.6e}"
-        found = macro.spice.values(f"meas tran middle when v({node})={half} {window}",
-                                   f"meas tran leave when v({node})={start} {window}")
-        if "middle" not in found or "leave" not in found or found["leave"] >= found["middle"]:
-            raise SpiceError(f"no whole {direction} of {node} in the {LOOKBACK * 1e9} ns before ph0 rises")
-        result[name] = found["middle"] - found["leave"]
+        try:
+            result[name] = edge_window(time, values[name], macro.vdd, direction == "rise",
+                                       target - LOOKBACK, target + 50e-12)
+        except MeasureError as error:
+            raise SpiceError(f"{nodes[name]}: {error}") from None
     return result
 
 

@@ -2,7 +2,7 @@
 
 import math
 
-from measure import MeasureError, read_wrdata
+from measure import MeasureError, crossings, read_wrdata
 
 SUBSTEPS = 200
 
@@ -54,6 +54,25 @@ def timing_error(frequencies, spectrum, window, current):
     if current <= 0:
         raise MeasureError("edge current must be positive")
     return math.sqrt(charge_variance(frequencies, spectrum, window)) / current
+
+
+def edge_window(time, values, supply, rising, start, stop, rail_share=0.05):
+    """Time from the node's last departure from its rail to its first half-supply crossing in start to stop.
+
+    A node can leave its rail and come back before its edge (a gate's output dipping as one input
+    moves), so the window starts at the last crossing of the rail band before the half-supply one,
+    not the first.
+    """
+    half = supply / 2
+    middles = [instant for instant in crossings(time, values, half, rising) if start <= instant <= stop]
+    if not middles:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} half-supply crossing in {start:.4e} to {stop:.4e} s")
+    middle = middles[0]
+    band = rail_share * supply if rising else (1 - rail_share) * supply
+    leaves = [instant for instant in crossings(time, values, band, rising) if start <= instant < middle]
+    if not leaves:
+        raise MeasureError(f"the edge at {middle:.4e} s does not leave its rail after {start:.4e} s")
+    return middle - leaves[-1]
 
 
 def read_spectrum(path):

@@ -103,3 +103,51 @@ wrdata {tmp_path}/spectrum.txt onoise_spectrum
     assert spectrum[0] ** 2 == pytest.approx(density, rel=0.01)
     expected = band_limited(density, window, frequencies[0], frequencies[-1])
     assert noise_charge.charge_variance(frequencies, spectrum, window) == pytest.approx(expected, rel=0.01)
+
+
+def piecewise(points, step=1e-12):
+    """A waveform sampled every step from (time, value) corners."""
+    time, values = [], []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        count = max(1, round((t1 - t0) / step))
+        for index in range(count):
+            time.append(t0 + (t1 - t0) * index / count)
+            values.append(v0 + (v1 - v0) * index / count)
+    time.append(points[-1][0])
+    values.append(points[-1][1])
+    return time, values
+
+
+# a falling node that dips to 1.2 V and recovers before its edge, which falls from 1.8 V to 0 V in 100 ps
+DIPPED_FALL = [(0, 1.8), (100e-12, 1.8), (200e-12, 1.2), (300e-12, 1.8), (500e-12, 1.8), (600e-12, 0.0),
+               (900e-12, 0.0)]
+
+
+def test_window_starts_at_the_last_departure_before_a_dip():
+    time, values = piecewise(DIPPED_FALL)
+    # 95% to 50% of a 100 ps ramp
+    window = noise_charge.edge_window(time, values, 1.8, False, 0.0, 900e-12)
+    assert window == pytest.approx(45e-12, abs=0.5e-12)
+
+
+def test_window_of_a_rising_node_with_a_bump():
+    mirrored = [(t, 1.8 - v) for t, v in DIPPED_FALL]
+    time, values = piecewise(mirrored)
+    assert noise_charge.edge_window(time, values, 1.8, True, 0.0, 900e-12) == pytest.approx(45e-12, abs=0.5e-12)
+
+
+def test_window_without_a_dip_is_the_rail_to_half_time():
+    time, values = piecewise([(0, 0.0), (300e-12, 0.0), (340e-12, 1.8), (600e-12, 1.8)])
+    assert noise_charge.edge_window(time, values, 1.8, True, 0.0, 600e-12) == pytest.approx(18e-12, abs=0.5e-12)
+
+
+def test_window_takes_the_edge_direction_asked():
+    time, values = piecewise(DIPPED_FALL)
+    with pytest.raises(MeasureError):
+        noise_charge.edge_window(time, values, 1.8, True, 0.0, 900e-12)
+
+
+def test_window_needs_the_departure_inside_the_span():
+    time, values = piecewise(DIPPED_FALL)
+    with pytest.raises(MeasureError):
+        noise_charge.edge_window(time, values, 1.8, False, 560e-12, 900e-12)
