@@ -4,7 +4,7 @@ import sys
 
 from measure import PERIOD, MeasureError, crossings, interpolate, read_wrdata, sample
 
-SETTLED = 260e-9
+SETTLED = 160e-9
 TARGETS = [round(0.30 + 0.05 * step, 2) for step in range(21)]
 TABLE = (0.30, 0.55, 0.80, 1.05, 1.30)
 

@@ -16,6 +16,10 @@ from stages import LANES, StageError  # noqa: E402
 # (by 45 ps at slow_cold), so edges are taken from the second
 STOP_NS = 16.4
 MEASURE_FROM_NS = 10.2
+# a run ends once ph3 has risen in the measured period: after its earlier pulse has ended and
+# above half of the highest supply
+STOP_AFTER_NS = MEASURE_FROM_NS + 2.6
+STOP_LEVEL = 1.2
 # a 20 ps step moved edge figures by up to 0.43 ps against a 2 ps step and reltol 1e-5 (make accuracy)
 STEP_PS = 10
 RELTOL = 1e-4
@@ -29,24 +33,29 @@ BODY = """
 .param t_rst=1.5n t_load=2n sel0=0 sel1=0
 .param code0=16 code1=16 code2=16 code3=16
 .param vref_0=0.8 vref_1=0.8 vref_2=0.8 vref_3=0.8
-.include {root}/spice/tubquadphase.spice
+.include {top}
 .include {root}/benches/macro_harness.spice
 .include {root}/benches/controls_pwl.spice
+{extra}
 .options reltol={reltol}
 .tran {step}p {stop}n
 """
 
 
 class Macro:
-    def __init__(self, title, stop_ns=STOP_NS):
+    def __init__(self, title, stop_ns=STOP_NS, top=ROOT / "spice" / "tubquadphase.spice", extra="", until_edges=True):
         self.env = signoff_environment()
         # tstep_ps and reltol parameters (signoff sim --at tstep_ps=2) override the defaults
         step_ps = float(os.environ.get("SIGNOFF_TSTEP_PS", STEP_PS))
         reltol = float(os.environ.get("SIGNOFF_RELTOL", RELTOL))
         self.folder = pathlib.Path(self.env["dir"])
-        deck = write_deck(self.folder, title, BODY.format(root=ROOT, step=step_ps, stop=stop_ns, reltol=reltol))
+        deck = write_deck(self.folder, title, BODY.format(root=ROOT, top=top, extra=extra, step=step_ps, stop=stop_ns,
+                                                       reltol=reltol))
         self.spice = Ngspice(deck, self.folder / f"{title}.ngspice.log")
-        self.spice.command("save v(ph0) v(ph1) v(ph2) v(ph3)")
+        self.spice.keep("save v(ph0) v(ph1) v(ph2) v(ph3)")
+        self.until_edges = until_edges
+        if until_edges:
+            self.spice.keep(f"stop when time > {STOP_AFTER_NS}n when v(ph3) > {STOP_LEVEL}")
         self.vdd = float(self.env["vdd"])
         self.runs = 0
 
@@ -57,7 +66,7 @@ class Macro:
     def probe_stages(self):
         """Save the inner nodes that stage_edges measures; call before the first transient."""
         nodes = [node.format(lane=lane) for node in STAGE_NODES.values() for lane in range(LANES)]
-        self.spice.command("save " + " ".join(f"v({node})" for node in nodes))
+        self.spice.keep("save " + " ".join(f"v({node})" for node in nodes))
 
     def edges(self, codes, vdd=None, temp=None):
         """Rising edges of the four phases in ps, from one transient with these codes."""
@@ -84,7 +93,7 @@ class Macro:
         return edges
 
     def transient(self, changes=(), options=()):
-        self.spice.run(changes, options)
+        self.spice.run(changes, options, stopped=self.until_edges)
         self.runs += 1
 
     def stage_edges(self, edges, vdd=None):

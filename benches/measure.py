@@ -148,6 +148,17 @@ def sample(time, values, instant):
     return values[low] + share * (values[high] - values[low])
 
 
+def mean_over(time, values, start, stop):
+    """Time average of a waveform from start to stop, trapezoidal between its points."""
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"{start:.4e} to {stop:.4e} s is not inside the waveform")
+    points = [(start, sample(time, values, start))]
+    points += [(t, v) for t, v in zip(time, values) if start < t < stop]
+    points.append((stop, sample(time, values, stop)))
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
 def cycle_slopes(time, values, first, period, early, late):
     """Slope of a ramp in each cycle, from samples at first + k period + early and + late."""
     slopes, starts = [], []

@@ -7,7 +7,7 @@ import statistics
 import subprocess
 import sys
 
-from measure import MeasureError, crossings, read_wrdata, sample
+from measure import MeasureError, crossings, mean_over, read_wrdata, sample
 from spice_pipe import ROOT, Ngspice, SpiceError, signoff_environment, write_deck
 
 # the lane harness wires code 16
@@ -16,9 +16,9 @@ LANES = 4
 TABLE_VREF = (0.30, 0.55, 0.80, 1.05, 1.30)
 COMPARED_VREF = (0.425, 0.675, 1.175)
 
-# the servo locks from its preset within 300 ns at slow_cold, its slowest corner
+# the servo settles within 0.1% of its lock some 100 ns after its preset at every corner
 PRESET_NS = 20
-LOCK_NS = 300
+LOCK_NS = 150
 HOLD_NS = 20
 PERIOD_NS = 5
 # the locked run ends this far into a period, after the pump's step and before p0 rises
@@ -280,7 +280,7 @@ class Bench:
         deck = write_deck(self.folder, title, body)
         spice = Ngspice(deck, self.folder / f"{title}.ngspice.log")
         try:
-            spice.command(f"save {vectors}")
+            spice.keep(f"save {vectors}")
             spice.run()
             self.runs += 1
             spice.checked(f"wrdata {title}.txt {vectors}")
@@ -327,7 +327,9 @@ class Bench:
         points = held_pulses(time, waves, self.supply, windows)
         slope = ramp_slope(time, waves["ramp"], waves["latch"], self.supply, windows[0][0], stop * 1e-9)
         early = ramp_slope(time, waves["ramp"], waves["latch"], self.supply, windows[0][0], windows[0][1])
-        return points, slope, early, (waves["hold"][-1], waves["threshold"][-1])
+        # the hold line rings with the supply, so the next run starts from its mean over the last period
+        hold = mean_over(time, waves["hold"], time[-1] - PERIOD_NS * 1e-9, time[-1])
+        return points, slope, early, (hold, waves["threshold"][-1])
 
     def compared_lane(self, hold, threshold):
         stop = len(COMPARED_VREF) * HOLD_NS

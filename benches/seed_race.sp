@@ -16,7 +16,9 @@ run
 wrdata reset_late.txt v(ph0) v(ph1) v(ph2) v(ph3)
 alterparam t_rst=2n
 alterparam t_load=3.25n
+* a reset drops the saved vectors, so they are saved again
 reset
+save v(ph0) v(ph1) v(ph2) v(ph3)
 run
 wrdata reset_early.txt v(ph0) v(ph1) v(ph2) v(ph3)
 .endc

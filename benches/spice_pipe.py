@@ -38,6 +38,7 @@ def write_deck(folder, title, body):
 
 class Ngspice:
     def __init__(self, deck, log):
+        self.kept = []
         self.log = open(log, "w")
         self.process = subprocess.Popen(
             ["ngspice", "-p", str(deck)], cwd=pathlib.Path(deck).parent,
@@ -59,20 +60,31 @@ class Ngspice:
             output.append(line)
         raise SpiceError(f"ngspice stopped during: {'; '.join(lines)}")
 
-    def checked(self, *lines):
-        """Like command, but any error that ngspice prints fails the bench."""
+    def keep(self, *lines):
+        """Send commands, such as save and stop, that a reset clears, and send them again after every reset."""
+        self.kept.extend(lines)
+        return self.checked(*lines)
+
+    def checked(self, *lines, stopped=False):
+        """Like command, but any error that ngspice prints fails the bench.
+
+        With stopped, a run that a stop condition ended is no failure, but any other interruption is.
+        """
         output = self.command(*lines)
+        condition_met = stopped and any("condition met" in line for line in output)
         for line in output:
+            if condition_met and re.search(r"simulation interrupted", line, re.IGNORECASE):
+                continue
             if re.search(r"\berror\b|simulation interrupted|timestep too small", line, re.IGNORECASE):
                 raise SpiceError(f"ngspice failed: {line.strip()}")
         return output
 
-    def run(self, changes=(), options=()):
+    def run(self, changes=(), options=(), stopped=False):
         """Run the deck's analysis from the start after parameter changes.
 
         Options such as temp go after the reset, which would restore the deck's own.
         """
-        return self.checked(*changes, "reset", *options, "run")
+        return self.checked(*changes, "reset", *self.kept, *options, "run", stopped=stopped)
 
     def values(self, *lines):
         """Run measure or print commands and return the numbers they print by name."""

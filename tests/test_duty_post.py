@@ -15,15 +15,15 @@ STEP = 10e-12
 
 
 def vref_at(t):
-    if t < 250e-9:
+    if t < 150e-9:
         return 0.25
-    return min(1.35, 0.25 + 1.1 * (t - 250e-9) / 440e-9)
+    return min(1.35, 0.25 + 1.1 * (t - 150e-9) / 440e-9)
 
 
 def write_case(path, slope=SLOPE, delay=DELAY, extra_edge=False):
     """Lane waveforms with a known slope and fixed delay: width = delay + vref / slope."""
     rows = []
-    count = int(700e-9 / STEP)
+    count = int(600e-9 / STEP)
     for index in range(count + 1):
         t = index * STEP
         cycle, local = divmod(t - 0.8e-9, 5e-9)

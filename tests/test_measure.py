@@ -234,3 +234,21 @@ def test_run_edges_fails_on_a_missing_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     with pytest.raises(measure.MeasureError):
         measure.run_edges("absent.txt")
+
+
+def test_mean_over_a_ringing_line_is_its_offset():
+    times = [index * STEP for index in range(5001)]
+    values = [0.68 + 0.006 * measure.math.sin(2 * measure.math.pi * t / 0.9e-9) for t in times]
+    assert measure.mean_over(times, values, 0.5e-9, 0.5e-9 + 4 * 0.9e-9) == pytest.approx(0.68, abs=1e-5)
+    # the last sample alone can sit anywhere in the ringing
+    assert abs(values[-1] - 0.68) > 1e-3
+
+
+def test_mean_over_weighs_by_time_between_uneven_points():
+    assert measure.mean_over([0.0, 1.0, 3.0], [0.0, 1.0, 1.0], 0.0, 3.0) == pytest.approx(2.5 / 3)
+    assert measure.mean_over([0.0, 1.0, 3.0], [0.0, 1.0, 1.0], 0.5, 2.0) == pytest.approx((0.375 + 1.0) / 1.5)
+
+
+def test_mean_over_outside_the_waveform_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over([0.0, 1.0], [0.0, 1.0], 0.5, 1.5)
