@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had the requirements and the plan only. It was read again later, once for the sequencing of the reset and the servo's step sizes (cases 9 and 10) and once for the model, the sequencer, the core layout and the mismatch campaign (cases 11 to 15). Each fault below was shown with a concrete case. The table keeps the case, its severity, what was done and what covers it now. Findings 5, 7 and 11 to 15 concern the model, the sequencer and the mismatch campaign, and are covered by the benches named in the last column.
+The plan was reviewed before design work by readers who had the requirements and the plan only. It was read again later, once for the sequencing of the reset and the servo's step sizes (cases 9 and 10) once for the model, the sequencer, the core layout and the mismatch campaign (cases 11 to 15), and once for the eight-phase variant, the drawn lanes and servo and the CPU budget (cases 16 to 19). Each fault below was shown with a concrete case. The table keeps the case, its severity, what was done and what covers it now. Findings 5, 7 and 11 to 15 concern the model, the sequencer and the mismatch campaign, and are covered by the benches named in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -87,3 +87,23 @@ The plan was reviewed before design work by readers who had the requirements and
      - medium
      - The model is split into a logic part with no analog parameter (divider, ring, synchronisers, snapshot, load hold), which the sequencer bench uses alone, and an edge part that takes the parameters of the model bench.
      - The ``sequencer`` bench compiles the logic part alone. The README's CPU table lists the runs of the model fault.
+   * - 16
+     - CI stood at about 200 CPU minutes (33 minutes on 8 cores). Skew, drift and trim_step alone took 107 and the servo's rows about 30, so the four-phase configuration could not fall far, and the eight-phase variant, with 1.64 times the devices and a longer skew transient, would add about 96 against the 80 planned. CI would then need about 150 minutes on 2 cores.
+     - high
+     - The variant's CI rows are only those that the ring length changes, at most 60 CPU minutes planned from a timed eight-phase run. The four-phase configuration comes down to 150 CPU minutes, faults included, without easing a row or a sample count: whole-macro runs end once the measured edges are in, and keep only the vectors they measure after every reset.
+     - The README's CPU table and the wall time of ``make test``, bench by bench, from the CI run. The variant's part is open on the pending list until it is built.
+   * - 17
+     - Each ring output's track spans 122 um in the four-slice core and would span 245 um across eight slices, about 39 fF, where 41 fF made every phase pulse twice at slow_cold and 25 fF already leaves the retiming race the least margin.
+     - high
+     - The eight slices are placed in folded ring order, so every hop spans two slices, or each ring output drives its long track through a buffer inside its slice, so that no retiming gate reads more than the four-slice load.
+     - ``core_function`` on the drawn eight-slice core at three corners, and the peak of the phase that must stay low at slow_cold and at the crossings ss_low_rc and ss_cold_1v98. Not built yet; open on the pending list.
+   * - 18
+     - A drawn lane that held the trim reference's diode units in its DAC array would fail LVS against its schematic, and moving units into every lane would put four or eight times the diode on one current, halving the trim currents of the variant and doubling its step past 2.5 ps.
+     - high
+     - The reference diode stays in the bias block and ``vbtrim`` stays a gate line to every lane. Only the DAC units and the base device form the lane's array.
+     - LVS of ``tqp_lane`` and ``bias_startup`` in both configurations. Not built yet; open on the pending list.
+   * - 19
+     - Once the lane is drawn, ``trim_step``, ``make tables``, the model bench and the lane harness's idle ramps instantiate the trim cell, latch and ramp alone. A listed parent hides its children's layouts, so these benches would run the schematic, or fail, while the lanes run the drawing, and the step row would never see the starved node's wiring.
+     - medium
+     - The lane script also writes each of those leaves as a layout of its own, the same subcells that the lane holds, and the configurations list them with those layouts.
+     - ``trim_step`` on the drawn trim cell at three corners and at ff_high_rc, with the tables made again. Not built yet; open on the pending list.
