@@ -5,6 +5,8 @@ trim cell delay against code
 .include build/netlist/tqp_bias.spice
 .include build/netlist/tqp_srlatch.spice
 .include build/netlist/tqp_decap.spice
+.include build/netlist/tqp_retime.spice
+.include build/netlist/tqp_inv.spice
 
 vsup sup 0 {vdd}
 rsup sup vdd 1
@@ -19,10 +21,14 @@ xidle1 0 0 0 0 0 vddm vbtrim idle1 vddm 0 tqp_trim
 xidle2 0 0 0 0 0 vddm vbtrim idle2 vddm 0 tqp_trim
 xidle3 0 0 0 0 0 vddm vbtrim idle3 vddm 0 tqp_trim
 
+* the core's retime gate drives the cell, with its token held high, as in the lane
 vsrc src 0 pulse(0 {vdd} 0.3n 80p 80p 545p 5n)
-xdrive src 0 0 vddm vddm in0 sky130_fd_sc_hd__clkbuf_4
-* 80 um of wire from the core
-rwire in0 in 45
+xdrive src 0 0 vddm vddm clkb sky130_fd_sc_hd__clkbuf_4
+xretime vddm clkb in vddm 0 tqp_retime
+* servo tap pair and 80 um of wire from the core
+xtapa in inb vddm 0 tqp_inv
+xtapb inb int vddm 0 tqp_inv
+cint int 0 11f
 cwire in 0 14f
 
 vc0 c0 0 0
@@ -45,6 +51,8 @@ xreset resetsrc 0 0 vddm vddm rst sky130_fd_sc_hd__buf_2
 * 15 um of wire from the comparator
 crst rst 0 4.25f
 xlatch out rst q qb vddm 0 tqp_srlatch
+* 10 um of wire to the latch
+cset out 0 3.5f
 
 * reltol 1e-4 moved a table point by 0.21 ps against 1e-5, at no saving of time (make accuracy)
 .param reltol=1e-5

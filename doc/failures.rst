@@ -22,7 +22,7 @@ Trim step over its limit at slow_cold
    With a base of about 200 units the largest step over five samples was 2.81 ps at slow_cold (``trim_step``). The base was raised to about 250 units. This also shrinks the range, which is 6.7 ps at fast_hot.
 
 Steps that go backwards by a fraction of a step
-   The measured table falls by 0.2 to 0.7 ps a code but steps back by up to 0.3 ps at a few codes, and the pattern moves with unrelated parts of the bench (the supply network). The edge of the trim cell's output meets the kick-back of the latch's one-shot at a code-dependent point. The trim procedure searches the table's falling envelope and refines each lane by one code, twice, after re-measurement.
+   The measured table falls by 0.2 to 0.7 ps a code but steps back by up to 0.3 ps at a few codes, and the pattern moves with unrelated parts of the bench (the supply network). The edge of the trim cell's output meets the kick-back of the latch's one-shot at a code-dependent point. The trim procedure searches the table's falling envelope and refines each lane by one code, twice, after re-measurement. The lane in the macro shows no such steps: they belonged to the step bench's drive and latch, which now match the lane's (Table read from a cell driven unlike the lane).
 
 First period differs from the steady state
    At slow_cold the first ph0 edge after seeding came 44 ps early against the later periods, so the untrimmed skew read 49 ps and a lane needed a code outside the range. The skew, drift and jitter benches take their edges from the second period.
@@ -34,10 +34,19 @@ Drift trimmed from the table of another condition
    The drift bench trims at 1.8 V and 27 C, but it used the table of its corner, which at fast_hot is measured at 1.98 V and 105 C, where the delay and step differ by 20%. Without refinement the trimmed skew at the trim condition was 6.5 ps, and ``skew_drift`` read 10.45 ps at fast_hot against 10 ps (CI run of commit 49705ae). Tables of each corner's process at 1.8 V and 27 C are now made beside the corner tables, and the bench refines once: 3.14 to 4.65 ps (CI run of commit b70d0bf, schematic).
 
 Range set by switched charge
-   The range fell from 25.9 ps at slow_cold to 6.66 ps at fast_hot, a factor of 3.9, where R times C moves by about 2 (``trim_step``, nominal tables). When the input device turned on, the base device (W = 60 um, L = 1 um) and the DAC units went from triode at zero drain voltage into saturation, and their channel and junction charge, some 50 to 70 fC, came out of the starved node, which holds about 70 fC. With ideal sources in place of the real ones the range was flat over the corners, so most of the delay and of each step came from that charge and not from the current. The base is now W = 40 um at L = 0.3 um (about 300 units) and the MIM on the starved node 3.3 um square: 18.3, 23.3 and 23.0 ps at fast_hot, tt and slow_cold, with a largest step of 1.31 ps over ten mismatch samples. At the crossings of passives against transistors the range still moves, because the DAC's V/R current and the MIM make it follow R times C while the spread follows the devices: 7.1 to 8.6 ps with ss devices and low R and C, and 33.1 to 36.5 ps with ff devices and high R and C, with a largest step of 2.00 ps there (``make crossings``, five samples each). The first is short of the spread estimated there (about 13 ps at the 99.9th percentile, ``runs/mismatch``), and is not fixed: it stands on the pending list.
+   The range fell from 25.9 ps at slow_cold to 6.66 ps at fast_hot, a factor of 3.9, where R times C moves by about 2 (``trim_step``, nominal tables). When the input device turned on, the base device (W = 60 um, L = 1 um) and the DAC units went from triode at zero drain voltage into saturation, and their channel and junction charge, some 50 to 70 fC, came out of the starved node, which holds about 70 fC. With ideal sources in place of the real ones the range was flat over the corners, so most of the delay and of each step came from that charge and not from the current. The base is now W = 40 um at L = 0.3 um (about 300 units) and the MIM on the starved node 3.3 um square: 18.3, 23.3 and 23.0 ps at fast_hot, tt and slow_cold, with a largest step of 1.31 ps over ten mismatch samples. At the crossings of passives against transistors the range still moves, because the DAC's V/R current and the MIM make it follow R times C while the spread follows the devices: 7.1 to 8.6 ps with ss devices and low R and C, and 33.1 to 36.5 ps with ff devices and high R and C, with a largest step of 2.00 ps there (``make crossings``, five samples each). The first was short of the spread estimated there (about 13 ps at the 99.9th percentile, ``runs/mismatch``), until the reference changed (Trim range short with ss devices and low R and C).
 
 Larger bits weaker than binary
    One minimum pass device per bit gate recovered slowly from the kick of the rising tail, so the larger bits were weaker than binary and the step from code 7 to code 8 went negative at fast_hot. With the short base, the pass device of bit 4 was also the largest mismatch term of the delay. Every bit gate now has one 0.42 um pass finger per unit.
+
+Trim range short with ss devices and low R and C
+   With the reference forcing a fifth of the supply, the current was highest with ss devices at low R, the tail stiffened and the cell left its starved regime, so the range was 7.1 to 8.6 ps over five samples against about 13 ps of spread (``make crossings``). The reference now forces a quarter of the supply less the drop of a low-threshold PMOS diode, which gives ss devices at -20 C less current: 18.2 to 22.5 ps there, and 13.0 ps of spread at the 99.9th percentile over 30 samples (``runs/trim_range``, attempt 5).
+
+Table read from a cell driven unlike the lane
+   The ``trim_step`` bench drove the trim cell from a kit clock buffer through 45 ohm, where the lane is driven by the core's retime gate. The lane's range in the macro was 11, 6 and 21% wider than the table's at tt, slow_cold and fast_hot, so the solve and the refinements moved each lane by too little, and the model, which drew its lanes from the same tables, trimmed better than the transistors (``runs/sweep``, Trimmed skew of the model against the transistors). The bench now drives the cell from a retime gate with its servo tap and wire: 32.86, 48.55 and 20.32 ps nominally, against 32.83, 47.97 and 20.11 ps in the macro, and the tables were made again.
+
+Latch started set in the step bench
+   The ``trim_step`` deck tied the latch's reset low, so the operating point left the latch set at some codes, which then read 0.5 to 0.7 ps late and made one step short and the next long (2.03 ps at ff devices and high R and C). The reset is now held through the operating point and released through a kit buffer before the edge, as the comparator leaves it in the lane, and the deck reports an error if the latch is still set at the edge: 1.48 ps there.
 
 Trip point of the restoring inverter
    The restoring inverter (3 and 1 um at L = 0.15 um) switched on the slow starved node, so its threshold mismatch set most of the cell's own delay spread. It is now 8 and 3 um at L = 0.3 um. The cell's own sigma, with the shared reference taken out, is 0.70 ps at tt and 1.35 ps at slow_cold (was 0.83 and 1.62 ps).
@@ -108,6 +117,15 @@ Preset slope above the locked one
 Preset lost at the operating point
    The preset switch was driven from the synchronised reset, whose state at the operating point is that of a dynamic flip-flop. Whole-macro runs started with the slope line near ground, the lanes drew 0.6 mA each and the power read 6.3 mW. The preset now follows the reset pin itself, so it holds from the operating point on.
 
+Sampling flip-flop with memory
+   At lock the comparator edge arrives within a few picoseconds of ``p2`` on every cycle. The TSPC flip-flop that sampled it has no regenerative stage, so its inner node kept part of each marginal sample into the next cycle, and the decision lagged the slope by two to three cycles: a limit cycle of 0.456% with ss devices and low R and C and 0.314% with ff devices at 1.62 V and 105 C, against 0.2%. An arbiter of two cross-coupled gates, cleared every cycle, now decides whether the comparator or ``p2`` rose first, and the flip-flop samples its settled output four inverters later: 0.113% and 0.072% (``runs/servo_ripple``).
+
+Lock slowed by sampled coarse steps
+   Fixed coarse steps had to stay small for the hand-over, so from the high rail the slope line slewed for 0.7 us and the fine steps closed the last 14%. The coarse pump now runs for as long as the comparator lies outside its window, so its step shrinks to nothing near lock: every lock from either rail takes 0.09 to 0.36 us at the corners and crossings.
+
+Ramp starts that moved with the time step
+   The servo bench's ramps started picoseconds earlier or later from cycle to cycle at the default tolerance and even at reltol 1e-4, which read as up to 0.2% of slope. The bench now limits the step to 50 ps.
+
 Clock core
 ----------
 
@@ -161,3 +179,21 @@ Slow start at slow_cold and ff
 
 Offset and stability traded
    Larger input and mirror devices brought the offset sigma from 6.3 mV down but moved the mirror poles to about 18 MHz, and phase margin fell to 39 degrees. The compensation capacitor went from 0.45 to 1.25 pF, which gives 63 to 71 degrees.
+
+Start-up read against the supply
+   The ``startup`` bench read the trim current as current over supply, which is steady only for a current proportional to the supply. With the reference that forces a quarter of the supply less a diode drop it read 5.6 to 7.8 us after the 100 us ramp while the reference had long started. The bench now judges the trim current against its value in a DC sweep of the same rig at the supply of each instant, and a current under 0.5 uA or away from that value counts as unsettled: at most 1.93 us at every corner and crossing, and 40 to 129 us with the start-up devices removed.
+
+Benches
+-------
+
+Jitter window opened by an early dip
+   The ``jitter`` bench took each stage's edge window from the node's first departure from its rail in the nanosecond before ``ph0`` rose. The retime gate's output leaves its rail and returns before its real edge, so at fast_hot its window read 678.5 ps against 31 ps at tt, and that stage gave 118 fs of the 175 fs total (CI run of commit db11473). The window now starts at the last departure from the rail before the half-supply crossing: 29.8 ps and 13.3 fs there.
+
+Saved vectors dropped at every reset
+   ngspice's ``reset`` clears the ``save`` and ``stop`` commands, so every whole-macro transient after the first stored every node of the circuit, as did the model bench's runs and the second run of ``seed_race``. The pipe now sends those commands again after every reset, and whole-macro runs end once ``ph3`` has risen in the measured period. Sample 1 of ``skew`` at slow_cold took 152 s of ngspice CPU against 212 s, with the same figures to the last digit.
+
+Whole macro started from a ringing hold line
+   The model bench started its compared run from the hold line's last value in the locked run. The line rings with the supply by about 6 mV at the package resonance, so that value sat 2 mV below the mean, the compared slope was 1.5% fast and ``model_agreement`` read 35.4 ps at tt. Runs now start from the line's mean over the last period: 11.0 ps. The ``power`` bench starts the whole macro the same way, and its replica runs within 0.5% of the locked slope.
+
+Power measured at the preset slope
+   The ``power`` bench started the whole macro with the servo at its preset, which is about 1.5 times the locked slope, so it found 37.5% duty at ``vref`` 1.249 V. It now locks the servo in a run of its own, starts the whole macro from that hold line, and checks that the macro's replica stays within 2% of the locked slope: 37.5% at 0.837 V, 4.12 mW.
