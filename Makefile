@@ -9,7 +9,7 @@ JOBS ?= 8
 LEAVES := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/tqp_core.spice
 
-.PHONY: all netlists layout layout-png cosim test unit signoff tables crossings mismatch accuracy flow sweep plots clean
+.PHONY: all netlists layout layout-png cosim test unit signoff tables crossings mismatch accuracy flow sweep plots cpu clean
 
 all: netlists layout cosim
 	$(SIGNOFF) sim signoff/tubquadphase.toml phases --corner tt
@@ -54,11 +54,19 @@ unit:
 	python3 -m pytest -q tests
 
 # the open items, printed before the verdicts so that every run shows them
+# The configurations run side by side, each into its own log, which is printed whole once all
+# have ended, so every one still ends in its own verdict line.
 signoff: netlists layout cosim
 	@echo "open items (signoff/pending):"; sed 's/^/  /' signoff/pending
+	@mkdir -p build/ci; rm -f build/ci/*.status
 	@for config in $(CONFIGS); do \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  ( $(SIGNOFF) run $$config >build/ci/$$(basename $$config .toml).log 2>&1; \
+	    echo $$? >build/ci/$$(basename $$config .toml).status ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/ci/$$name.log; \
+	  test "$$(cat build/ci/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
@@ -93,3 +101,7 @@ flow:
 # the trim procedure on the model over mismatch draws, with sigmas fitted to runs/mismatch
 sweep:
 	python3 runs/sweep/sweep.py
+
+# minutes of every bench run of the last signoff runs, for the README's CPU table
+cpu:
+	python3 runs/ci_cpu.py $(CONFIGS:signoff/%.toml=build/signoff/%)

@@ -359,17 +359,17 @@ A lane's pulse lasts ``t_d(vref) + vref / S``, where ``S`` is the ramp slope and
 .. image:: duty.png
    :alt: duty cycle against vref at the three corners
 
-The servo presets its slope line while ``ring_rst`` is high and locks once the ring runs. From either rail of the hold node it settles within 1% in the times of ``servo_lock``.
+The servo presets its slope line while ``ring_rst`` is high and locks once the ring runs. An arbiter, cleared every cycle, decides whether the replica's comparator or ``p[2]`` rose first, and a flip-flop samples its settled output for the fine pump, so no decision carries into the next cycle. The coarse pump runs for as long as the comparator lies outside a window of a few gate delays around ``p[2]``, so its step shrinks to nothing as the loop nears lock. From either rail of the hold node the slope settles within 1% in the times of ``servo_lock``, and from the preset within about 100 ns at every corner.
 
 .. image:: servo.png
    :alt: lane ramp slope during lock from either rail at tt
 
-Whole-macro benches start the servo at its preset, which is not the locked slope, because a lock takes microseconds of simulation. At tt the ``power`` bench needs ``vref`` at 1.249 V for 37.5% duty at the preset slope, where the locked servo gives 36.9% at 0.80 V and 38.7% at 0.85 V (``duty`` bench, same CI run), so the preset slope is about 1.5 times the locked one. The slope moves only falling edges, so the rising-edge figures are not affected. The duty cycles of this datasheet are those of the ``duty`` bench, which runs the servo to lock.
+Whole-macro benches that measure rising edges start the servo at its preset, which is not the locked slope. The slope moves only falling edges, so the rising-edge figures are not affected. The ``power`` bench first locks the servo in a run of its own with lane 0, starts the whole macro from that hold voltage (its mean over the last period, since the line rings with the supply), and fails if the macro's replica ramp runs more than 2% from the locked slope. The duty cycles of this datasheet are those of the ``duty`` bench, which runs the servo to lock.
 
 Skew trim
 ---------
 
-Each lane's trim cell is a current-starved inverter whose discharge current is a base of about 300 units plus a binary DAC of 1 to 31 units, mirrored from a V/R reference, so the delay step follows R times C. The restoring inverter after it gives a sharp edge. Code 0 is the slowest.
+Each lane's trim cell is a current-starved inverter whose discharge current is a base of about 300 units plus a binary DAC of 1 to 31 units, mirrored from a V/R reference. The reference forces a quarter of the supply less the drop of a low-threshold PMOS diode across a ``res_high_po`` resistor, so the step follows R times C, and devices with a high threshold at low temperature get less current, which keeps the cell starved, and its range wide, with ss devices at low R. The restoring inverter after it gives a sharp edge. Code 0 is the slowest.
 
 .. image:: trim.png
    :alt: trim cell delay against code at the three corners
@@ -380,7 +380,7 @@ Trim is done once in production at 1.8 V and 27 C with ``trim/trim_codes.py``. I
 
    python3 trim/trim_codes.py --table trim/tables/tt_1v8_27c.csv --edges edges.csv [--refine]
 
-The edges file has the columns ``phase`` (0 to 3), ``edge_ps`` (the measured rising edge) and ``code`` (the code applied when it was measured), in any row order. A table is a CSV file with a comment line naming its generator and the columns ``code`` (0 to 31) and ``delay_ps`` (delay of the trim cell into its latch). ``trim/tables/CORNER.csv`` holds each corner at its own supply and temperature and ``trim/tables/CORNER_1v8_27c.csv`` each corner's process at 1.8 V and 27 C. ``make tables`` makes them from the trim cell alone. The tool fails on a missing or garbled table, a repeated or missing code, and a table whose delay does not fall from code 0 to code 31.
+The edges file has the columns ``phase`` (0 to 3), ``edge_ps`` (the measured rising edge) and ``code`` (the code applied when it was measured), in any row order. A table is a CSV file with a comment line naming its generator and the columns ``code`` (0 to 31) and ``delay_ps`` (delay of the trim cell into its latch). ``trim/tables/CORNER.csv`` holds each corner at its own supply and temperature and ``trim/tables/CORNER_1v8_27c.csv`` each corner's process at 1.8 V and 27 C. ``trim/tables/ss_low_rc.csv`` and the other crossings' tables serve ``skew`` runs at the crossings. ``make tables`` makes them from the trim cell alone, driven by a retime gate with its servo tap and wire and loaded by the lane's latch, as in the lane. A table read from a cell driven by a kit buffer was 6 to 21% narrower than the lane in the macro, and the trim procedure then moved each lane by too little. The tool fails on a missing or garbled table, a repeated or missing code, and a table whose delay does not fall from code 0 to code 31.
 
 Start-up
 --------

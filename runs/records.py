@@ -19,3 +19,17 @@ def rst_table(header, rows):
         lines.append(f"   * - {row[0]}")
         lines.extend(f"     - {cell}" for cell in row[1:])
     return "\n".join(lines)
+
+
+def list_tables(path, error):
+    """Body of every list-table of an rst record, each a list of rows of cells, header row first."""
+    tables, rows = [], None
+    for line in read_lines(path, error):
+        if line.startswith(".. list-table::"):
+            rows = []
+            tables.append(rows)
+        elif rows is not None and line.startswith("   * - "):
+            rows.append([line[len("   * - "):]])
+        elif rows is not None and line.startswith("     - ") and rows:
+            rows[-1].append(line[len("     - "):])
+    return tables

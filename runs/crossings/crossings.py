@@ -10,7 +10,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from records import ROOT, read_lines, rst_table  # noqa: E402
+from records import ROOT, list_tables, read_lines, rst_table  # noqa: E402
 
 CONFIG = "runs/crossings/crossings.toml"
 OUT = ROOT / "build" / "crossings"
@@ -61,15 +61,7 @@ def read_table(path):
 
 def read_record(path):
     """Rows of the results table of an earlier record, keyed by bench and condition."""
-    tables, rows = [], None
-    for line in read_lines(path, TableError):
-        if line.startswith(".. list-table::"):
-            rows = []
-            tables.append(rows)
-        elif rows is not None and line.startswith("   * - "):
-            rows.append([line[len("   * - "):]])
-        elif rows is not None and line.startswith("     - ") and rows:
-            rows[-1].append(line[len("     - "):])
+    tables = list_tables(path, TableError)
     if len(tables) < 2 or not tables[1] or tables[1][0] != list(RECORD_COLUMNS):
         raise TableError(f"{path}: no results table of {', '.join(RECORD_COLUMNS)}")
     found = {}

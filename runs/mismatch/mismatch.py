@@ -12,7 +12,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from records import ROOT, read_lines, rst_table  # noqa: E402
+from records import ROOT, list_tables, read_lines, rst_table  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "trim"))
@@ -153,16 +153,7 @@ def record(corner, jobs, skip_runs):
 
 def read_rows(path, count):
     """Body rows of the first count list-tables of an earlier record, each row a list of cells."""
-    tables = []
-    rows = None
-    for line in read_lines(path, RecordError):
-        if line.startswith(".. list-table::"):
-            rows = []
-            tables.append(rows)
-        elif rows is not None and line.startswith("   * - "):
-            rows.append([line[len("   * - "):]])
-        elif rows is not None and line.startswith("     - ") and rows:
-            rows[-1].append(line[len("     - "):])
+    tables = list_tables(path, RecordError)
     if len(tables) < count or any(not rows for rows in tables[:count]):
         raise RecordError(f"{path}: expected {count} tables with rows")
     widths = [{len(row) for row in rows} for rows in tables[:count]]
