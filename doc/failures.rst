@@ -112,7 +112,7 @@ Preset loaded by the pump
    The operating point enables whichever pump the undefined dynamic flip-flops select, so the preset diode also fed a pump and set the slope line 0.14 to 0.21 V below its lock value. Whole-macro runs then started at 31% duty where 37.5% was asked (``power`` at tt, schematic, CI run of commit 49705ae), and at 17.8% once the coarse pump was widened (the same bench in a ``signoff sim`` run before the fix). The pump window is now held off while the servo is preset. The power bench then read 35.3 to 37.7% duty (CI run of commit b70d0bf), but with ``vref`` at 1.2 V, where the locked slope gives 49.7%, so this did not show that the preset lands on the lock value (next entry).
 
 Preset slope above the locked one
-   The preset current is six bias units on the slope line's diode, and at tt it gives about 0.9 V/ns where the servo locks at 0.61 V/ns (``duty`` at tt, 36.2% at 0.8 V). Whole-macro runs, which start at the preset, read 26.7% at 0.8 V (``phases`` at tt, schematic), and a power bench with a fixed ``vref`` of 1.2 V measured a duty cycle that the locked servo would not give. No open-loop preset can follow the locked slope within 2% over the corners, because the preset current follows the constant-gm bias and the MIM capacitance while the locked slope follows the supply alone. The power bench now finds ``vref`` by measurement until the mean duty of the four phases is 37.5%, and fails when it ends more than 1% away. The rising-edge benches are not affected, because the slope moves only falling edges.
+   The preset current is six bias units on the slope line's diode, and at tt it gives about 0.9 V/ns where the servo locks at 0.61 V/ns (``duty`` at tt, 36.2% at 0.8 V). Whole-macro runs, which start at the preset, read 26.7% at 0.8 V (``phases`` at tt, schematic), and a power bench with a fixed ``vref`` of 1.2 V measured a duty cycle that the locked servo would not give. No open-loop preset can follow the locked slope within 2% over the corners, because the preset current follows the constant-gm bias and the MIM capacitance while the locked slope follows the supply alone. The power bench now finds ``vref`` by measurement until the mean duty of the four phases is 37.5%, and fails when it ends more than 1% away.
 
 Preset lost at the operating point
    The preset switch was driven from the synchronised reset, whose state at the operating point is that of a dynamic flip-flop. Whole-macro runs started with the slope line near ground, the lanes drew 0.6 mA each and the power read 6.3 mW. The preset now follows the reset pin itself, so it holds from the operating point on.

@@ -64,7 +64,7 @@ The drawn core (`signoff/tqp_core.toml`, same CI run) signs off with `SIGNOFF PA
 
 The four paths match within 0.13 ps at tt, against 0.2 ps asked of the drawing.
 
-Two figures are met at every corner but not at every crossing of the ranges, and stand on the pending list (`signoff/pending`), which CI prints: the trim range with ss devices and low R and C (`runs/crossings`, `runs/mismatch`, attempts in `runs/trim_range`), and the servo's ripple at two crossings (`runs/crossings`, attempts in `runs/servo_ripple`). `jitter` is an estimate from `.noise` by the noise-charge method, since ngspice has no periodic noise analysis. Mismatch is drawn device by device in netlist order, so any changed cell draws new samples for CI; the 30-sample records of `runs/mismatch` bound the spread that five samples cannot, and `runs/sweep` carries the model's sweep over 5000 draws a corner.
+The pending list (`signoff/pending`), which CI prints, holds what is not built yet: the eight-phase variant `tqp_octal`, its drawn eight-slice core `tqp_octal_core`, and the drawn lane and servo `tqp_lane`, each with its locked rows. `jitter` is an estimate from `.noise` by the noise-charge method, since ngspice has no periodic noise analysis. Mismatch is drawn device by device in netlist order, so any changed cell draws new samples for CI; the 30-sample records of `runs/mismatch` bound the spread that five samples cannot, and `runs/sweep` carries the model's sweep over 5000 draws a corner.
 
 ## Use
 
@@ -85,7 +85,7 @@ Two figures are met at every corner but not at every crossing of the ranges, and
 
 The project needs the SKY130 kit under `$PDK_ROOT` (sky130A), xschem, Magic, ngspice 45 with its d_cosim code model and Icarus Verilog, Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Tcl, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`, the sign-off command of this flow. `signoff run` judges every row at every corner and ends with one verdict line. Only a last line of `SIGNOFF PASS` is signed off. `.ci/run` installs what is missing (Debian's `make`, `python3-venv` and `tcl`, pytest from PyPI into `build/venv`) and runs `make test`. It passes with an empty `HOME`.
 
-Whole-macro benches start the slope servo from its preset, which is not the locked slope: at tt the `power` bench needs `vref` at 1.249 V for 37.5% duty, where the locked servo gives 36.9% at 0.8 V, with a slope of 0.61 V/ns at lock (`duty` bench), both in the CI run of commit 6f25bad; the preset slope is therefore about 1.5 times the locked one, and no open-loop preset follows the locked slope over the corners. The slope moves only falling edges, so the rising-edge rows (`function`, `skew_*`, `trim_range`, `skew_drift`, `jitter`) are not affected. The duty cycle at the locked slope is the `duty` bench's, which runs the servo to lock. The `power` bench finds by measurement the `vref` at which the mean duty cycle of the four phases is 37.5%, and fails when it ends more than 1% away.
+Whole-macro benches that measure rising edges (`phases`, `seed_race`, `skew`, `drift`) start the slope servo from its preset, which is not the locked slope, with every `vref` at 0.8 V. Their rising-edge figures hold at that `vref` setting and servo state, and a trim holds the skew limit only at the `vref` setting it was made at (datasheet, section Skew trim). The duty cycle at the locked slope is the `duty` bench's, which runs the servo to lock. The `power` bench locks the servo with lane 0 in a run of its own, starts the whole macro from that hold voltage, finds by measurement the `vref` at which the mean duty cycle of the four phases is 37.5%, and fails when it ends more than 1% away.
 
 ## Datasheet
 
