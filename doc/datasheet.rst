@@ -120,7 +120,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below is the worst of its row at each corner in the CI run of commit 75bedd4 (``.ci/run`` on a fresh clone, 2026-12-23). The corners are tt (1.8 V, 27 C), slow_cold (ss devices, high R and C, 1.62 V, -20 C) and fast_hot (ff devices, low R and C, 1.98 V, 105 C). The source says which netlists made the figure: the core from its drawn layout extracted with wiring capacitance, the other blocks from their schematics with estimated wire loads, or the model. Rows of one corner only are marked with a dash at the others. ``function_typical`` is ``function`` at tt alone. Mismatch rows are over CI's fixed-seed samples; ``make mismatch`` records 30 samples a corner (``runs/mismatch``).
+Every figure below is the worst of its row at each corner in the CI run of commit 10d9abe (``.ci/run`` on a fresh clone, 2026-12-24). The corners are tt (1.8 V, 27 C), slow_cold (ss devices, high R and C, 1.62 V, -20 C) and fast_hot (ff devices, low R and C, 1.98 V, 105 C). The source says which netlists made the figure: the core from its drawn layout extracted with wiring capacitance, the other blocks from their schematics with estimated wire loads, or the model. Rows of one corner only are marked with a dash at the others. ``function_typical`` is ``function`` at tt alone. Mismatch rows are over CI's fixed-seed samples; ``make mismatch`` records 30 samples a corner (``runs/mismatch``).
 
 .. list-table::
    :header-rows: 1
@@ -142,114 +142,114 @@ Every figure below is the worst of its row at each corner in the CI run of commi
    * - Duty cycle at vref = 0.3 V (%)
      - ``duty_low``
      - ≤ 27
-     - 20.0
-     - 24.9
-     - 16.1
+     - 19.7
+     - 24.3
+     - 15.9
      - core extracted, lanes schematic
    * - Duty cycle at vref = 1.3 V (%)
      - ``duty_high``
      - ≥ 45
-     - 54.2
-     - 59.4
-     - 48.3
+     - 53.0
+     - 57.3
+     - 47.4
      - core extracted, lanes schematic
    * - Least rise of duty between 50 mV steps (%)
      - ``duty_monotonic``
      - ≥ 0.01
-     - 1.55
-     - 1.48
+     - 1.51
+     - 1.45
      - 1.44
      - core extracted, lanes schematic
    * - Skew with every code at 16, worst of 5 samples (ps)
      - ``skew_untrimmed``
      - printed
-     - 4.28
-     - 8.05
-     - 2.83
+     - 2.99
+     - 7.61
+     - 3.45
      - core extracted, lanes schematic
    * - Skew after trim, worst of 5 samples (ps)
      - ``skew_trimmed``
      - ≤ 3
-     - 0.62
-     - 0.60
-     - 0.43
+     - 2.21
+     - 0.88
+     - 0.41
      - core extracted, lanes schematic
-   * - Same, stretch goal (ps)
+   * - Same, stretch goal, missed at tt (ps)
      - ``skew_trimmed_stretch``
      - ≤ 1.5
-     - 0.62
-     - 0.60
-     - 0.43
+     - 2.21
+     - 0.88
+     - 0.41
      - core extracted, lanes schematic
    * - Skew over supply and temperature after one trim at 1.8 V and 27 C, worst of 3 samples (ps)
      - ``skew_drift``
      - ≤ 10
-     - 1.74
-     - 2.06
-     - 1.50
+     - 2.42
+     - 3.21
+     - 2.49
      - core extracted, lanes schematic
    * - Trim range less the untrimmed spread, worst of 5 samples (ps)
      - ``trim_range``
      - ≥ 0
-     - 19.0
-     - 15.0
-     - 15.4
+     - 29.8
+     - 40.7
+     - 16.9
      - core extracted, lanes schematic
    * - Largest step between adjacent codes, worst of 5 samples (ps)
      - ``trim_step``
      - ≤ 2.5
-     - 1.13
-     - 1.11
-     - 1.31
+     - 1.59
+     - 2.26
+     - 0.97
      - schematic
    * - Added rms rising-edge jitter, estimate (fs)
      - ``jitter``
      - ≤ 600
-     - 114
-     - 166
-     - 175
+     - 121
+     - 193
+     - 129
      - core extracted, lanes schematic (.noise estimate)
    * - Same, stretch goal (fs)
      - ``jitter_stretch``
      - ≤ 200
-     - 114
-     - 166
-     - 175
+     - 121
+     - 193
+     - 129
      - core extracted, lanes schematic (.noise estimate)
    * - Supply power at 1.8 V, 27 C and 37.5% duty (mW)
      - ``power``
      - ≤ 5
-     - 4.18
+     - 4.12
      - –
      - –
      - core extracted, lanes schematic
    * - Servo lock within 1% from either rail of the hold node (us)
      - ``servo_lock``
      - ≤ 5
-     - 0.66
-     - 2.08
-     - 0.30
+     - 0.17
+     - 0.33
+     - 0.12
      - schematic
    * - Slope ripple after lock, project's row (%)
      - ``servo_ripple``
      - ≤ 0.2
-     - 0.168
-     - 0.195
-     - 0.120
+     - 0.049
+     - 0.060
+     - 0.060
      - schematic
    * - Phase margin of the V/R reference's loop (deg)
      - ``bias_loop``
      - ≥ 45
-     - 64.9
-     - 68.7
-     - 62.9
+     - 65.2
+     - 69.2
+     - 62.6
      - schematic
    * - Bias settled within 2% after the supply reaches 90% (us)
      - ``bias_startup``
      - ≤ 5
-     - 1.13
-     - 1.75
-     - 1.02
+     - 1.17
+     - 1.93
+     - 1.03
      - schematic
    * - One token with ring_rst one reference cycle after and before seed_load, project's row (1 = yes)
      - ``seed_race``
@@ -268,9 +268,9 @@ Every figure below is the worst of its row at each corner in the CI run of commi
    * - Model's falling edge against the transistors' (ps)
      - ``model_agreement``
      - ≤ 50
-     - 16.5
-     - 25.3
-     - 4.8
+     - 11.0
+     - 18.2
+     - 12.1
      - model against core extracted and lanes schematic
    * - Failed checks of the sequencer testbench
      - ``sequencer_bench``
@@ -315,7 +315,7 @@ Every figure below is the worst of its row at each corner in the CI run of commi
      - –
      - routed netlist, OpenROAD
 
-The plots of this datasheet are made by ``make plots`` (``doc/plots.py``) from ``signoff sim`` runs of ``duty`` at the three corners and of ``phases`` and ``servo`` at tt, on the netlists of commit 75bedd4 (core extracted, lanes schematic), and the trim plot from the committed tables of ``make tables`` (trim cell schematic). The core picture is made by ``make layout-png`` from the drawn layout.
+The plots of this datasheet are made by ``make plots`` (``doc/plots.py``) from ``signoff sim`` runs of ``duty`` at the three corners and of ``phases`` and ``servo`` at tt, in the CI run of commit 10d9abe (core extracted, lanes schematic), and the trim plot from the committed tables of ``make tables`` (trim cell schematic). The core picture is made by ``make layout-png`` from the drawn layout.
 
 Other figures of the same CI run:
 
@@ -328,33 +328,33 @@ Other figures of the same CI run:
      - fast_hot
      - Bench
    * - Locked ramp slope S (V/ns)
-     - 0.605
-     - 0.553
-     - 0.631
+     - 0.619
+     - 0.558
+     - 0.643
      - ``duty``
    * - t_d at vref = 0.3 V and 1.3 V (ps)
-     - 505, 563
-     - 702, 619
-     - 331, 357
+     - 500, 551
+     - 679, 536
+     - 328, 351
      - ``duty``
    * - Phase spacings after the sequencer's seed, no mismatch, codes at 16 (ps)
-     - 1249.0 to 1252.6
-     - 1249.8 to 1250.7
-     - 1248.2 to 1251.8
+     - 1248.3 to 1252.8
+     - 1249.5 to 1251.1
+     - 1248.8 to 1251.5
      - ``phases``
    * - Drawn core's phase spacings, no mismatch (ps)
      - 1249.95 to 1250.08
-     - 1249.65 to 1250.25
+     - 1249.67 to 1250.25
      - 1249.94 to 1250.07
      - ``core``
 
-The ``power`` bench sets ``vref`` to 1.249 V, where the four phases average 37.5% at the servo's preset slope. ``jitter`` is the root sum of squares of each stage's share on the rising-edge path.
+In the ``power`` bench the four phases average 37.5% with every ``vref`` at 0.837 V, the whole macro starting from a servo locked at 0.650 V/ns. ``jitter`` is the root sum of squares of each stage's share on the rising-edge path.
 
 
 Duty-cycle control
 ------------------
 
-A lane's pulse lasts ``t_d(vref) + vref / S``, where ``S`` is the ramp slope and ``t_d`` the remaining delay of the latch, comparator and driver. The servo charges a replica ramp from the rising edge of phase 0 to that of phase 2, exactly two reference periods, and steps the slope line of every ramp until the replica's comparator trips against 0.65 ``vdd`` at the end of that window. ``S`` is then about 0.5 V/ns at 1.8 V and follows ``vdd`` only. The duty cycle rises monotonically with ``vref`` at every corner. A reference above the ramp's reach holds the phase high until it returns into range.
+A lane's pulse lasts ``t_d(vref) + vref / S``, where ``S`` is the ramp slope and ``t_d`` the remaining delay of the latch, comparator and driver. The servo charges a replica ramp from the rising edge of phase 0 to that of phase 2, exactly two reference periods, and steps the slope line of every ramp until the replica's comparator trips against 0.65 ``vdd`` at the end of that window. ``S`` is then about 0.6 V/ns at 1.8 V and follows ``vdd`` only. The duty cycle rises monotonically with ``vref`` at every corner. A reference above the ramp's reach holds the phase high until it returns into range.
 
 .. image:: duty.png
    :alt: duty cycle against vref at the three corners
@@ -374,7 +374,7 @@ Each lane's trim cell is a current-starved inverter whose discharge current is a
 .. image:: trim.png
    :alt: trim cell delay against code at the three corners
 
-Trim is done once in production at 1.8 V and 27 C with ``trim/trim_codes.py``. The edges are measured with every ``vref`` at its operating value. A lane's falling edge moves the other lanes' rising edges through the shared supply and bias lines, so a trim made at one ``vref`` setting does not hold the skew within 3 ps at another, and a ``vref`` changed after the trim needs a new trim. Two mismatch samples at tt trimmed with every ``vref`` at 0.8 V fail the 3 ps limit once the pins are set to 0.55, 0.3, 1.3 and 0.8 V (lanes 0 to 3), at 3.26 and 3.62 ps, and read 1.63 and 1.79 ps when trimmed at that setting (whole macro, core extracted and lanes schematic, servo from its preset; runs outside CI, of which no record is kept). It takes the measured rising edges of the four phases, finds each lane's error relative to phase 0, places the common target so that the codes sit in the middle of the range, and picks for each lane the code whose delay in the corner's delay-versus-code table is nearest. After a second measurement each lane can move by one code (``--refine``).
+Trim is done once in production at 1.8 V and 27 C with ``trim/trim_codes.py``. The edges are measured with every ``vref`` at its operating value. A lane's falling edge moves the other lanes' rising edges through the shared supply and bias lines, so a trim made at one ``vref`` setting does not hold the skew within 3 ps at another, and a ``vref`` changed after the trim needs a new trim. Two mismatch samples at tt, trimmed with every ``vref`` at 0.8 V, read 3.26 and 3.62 ps once the pins are set to 0.55, 0.3, 1.3 and 0.8 V (lanes 0 to 3), which fails the 3 ps limit. Trimmed at that setting they read 1.63 and 1.79 ps (whole macro, core extracted and lanes schematic, servo from its preset, in runs outside CI of which no record is kept). The tool takes the measured rising edges of the four phases, finds each lane's error relative to phase 0, places the common target so that the codes sit in the middle of the range, and picks for each lane the code whose delay in the corner's delay-versus-code table is nearest. After a second measurement each lane can move by one code (``--refine``).
 
 .. code-block:: text
 
@@ -403,7 +403,7 @@ After ``rst_n`` is released (two ``clk100`` cycles of synchronisation) the seque
 
 Each snapshot word passes a two-flop synchroniser. A word with no token or with more than one is bad, and two bad words in a row reset and seed the ring again and count a reseed. For three cycles after any reset or seed the words are discarded and the bad count is cleared, so the empty ring seen during a reset never starts the next reseed. ``ready`` falls on a reseed and rises again after the servo wait and four good words. Every unused state code returns to the ring reset and counts as a reseed. Because the ring's flip-flops are dynamic, a stopped reference loses the token, and the sequencer reseeds once the reference returns. The waits are the parameters ``BIAS_WAIT`` and ``SERVO_WAIT``, in ``clk100`` cycles.
 
-The sequencer is synthesised and routed with the stock OpenROAD flow on sky130hd at 100 MHz (``make flow``), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. In the flow run of the CI run of commit 75bedd4 it has 158 cells and 1781.7 um2 after synthesis.
+The sequencer is synthesised and routed with the stock OpenROAD flow on sky130hd at 100 MHz (``make flow``), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, -40 C) libraries with a 5% derate. In the flow run of the CI run of commit 10d9abe it has 158 cells and 1781.7 um2 after synthesis.
 
 In the ``phases`` bench the sequencer runs from its RTL inside the ngspice transient through d_cosim, with the bias wait cut to one cycle, and seeds the ring about 56 ns after the start.
 

@@ -20,28 +20,28 @@ bias: constant-gm with start-up (comparators, servo) and a V/R reference (trim D
 
 ## Results
 
-The tables below give the worst figure of each row at each corner from the CI run of commit 75bedd4 on 2026-12-23 (`.ci/run` on a fresh clone). The CI run of commit 229229b, the same circuits with the datasheet and the records added, reproduced them row for row. Every whole-macro row here is core extracted, lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. `model_agreement` compares the model with those netlists, the sequencer rows come from the RTL in Icarus, and the flow rows from the routed sequencer. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race`, `servo_ripple` and `sync_restart` are the project's own rows; the others are the specification's.
+The tables below give the worst figure of each row at each corner from the CI run of commit 10d9abe on 2026-12-24 (`.ci/run` on a fresh clone). Every whole-macro row here is core extracted, lanes schematic: `tqp_core` is simulated from its drawn layout, extracted by Magic with wiring capacitance and no wire resistance, and every other block from its xschem schematic with the plan's estimated wire loads. signoff words these statuses as on the schematic, because the lanes are. `model_agreement` compares the model with those netlists, the sequencer rows come from the RTL in Icarus, and the flow rows from the routed sequencer. The skew and trim rows are worst cases over five fixed-seed mismatch samples and drift over three; `make mismatch` runs 30 a corner (`runs/mismatch`). `seed_race`, `servo_ripple` and `sync_restart` are the project's own rows; the others are the specification's.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | `function_typical` | ≥ 1 | 1 | – | – | met |
 | `function` | ≥ 1 | 1 | 1 | 1 | met |
-| `duty_low` | ≤ 27 % | 20.0 | 24.9 | 16.1 | met |
-| `duty_high` | ≥ 45 % | 54.2 | 59.4 | 48.3 | met |
-| `duty_monotonic` | ≥ 0.01 % | 1.55 | 1.48 | 1.44 | met |
-| `skew_trimmed` | ≤ 3 ps | 0.62 | 0.60 | 0.43 | met |
-| `skew_trimmed_stretch` | ≤ 1.5 ps | 0.62 | 0.60 | 0.43 | stretch, printed only |
-| `skew_untrimmed` | printed, ps | 4.28 | 8.05 | 2.83 | printed only |
-| `skew_drift` | ≤ 10 ps | 1.74 | 2.06 | 1.50 | met |
-| `trim_range` | ≥ 0 ps | 19.0 | 15.0 | 15.4 | met |
-| `trim_step` | ≤ 2.5 ps | 1.13 | 1.11 | 1.31 | met |
-| `jitter` | ≤ 600 fs | 114 | 166 | 175 | met |
-| `jitter_stretch` | ≤ 200 fs | 114 | 166 | 175 | stretch, printed only |
-| `power` | ≤ 5 mW | 4.18 | – | – | met |
-| `servo_lock` | ≤ 5 us | 0.66 | 2.08 | 0.30 | met |
-| `bias_loop` | ≥ 45 deg | 64.9 | 68.7 | 62.9 | met |
-| `bias_startup` | ≤ 5 us | 1.13 | 1.75 | 1.02 | met |
-| `model_agreement` | ≤ 50 ps | 16.5 | 25.3 | 4.8 | met (model) |
+| `duty_low` | ≤ 27 % | 19.7 | 24.3 | 15.9 | met |
+| `duty_high` | ≥ 45 % | 53.0 | 57.3 | 47.4 | met |
+| `duty_monotonic` | ≥ 0.01 % | 1.51 | 1.45 | 1.44 | met |
+| `skew_trimmed` | ≤ 3 ps | 2.21 | 0.88 | 0.41 | met |
+| `skew_trimmed_stretch` | ≤ 1.5 ps | 2.21 | 0.88 | 0.41 | stretch, missed at tt, printed only |
+| `skew_untrimmed` | printed, ps | 2.99 | 7.61 | 3.45 | printed only |
+| `skew_drift` | ≤ 10 ps | 2.42 | 3.21 | 2.49 | met |
+| `trim_range` | ≥ 0 ps | 29.8 | 40.7 | 16.9 | met |
+| `trim_step` | ≤ 2.5 ps | 1.59 | 2.26 | 0.97 | met |
+| `jitter` | ≤ 600 fs | 121 | 193 | 129 | met |
+| `jitter_stretch` | ≤ 200 fs | 121 | 193 | 129 | stretch, met, printed only |
+| `power` | ≤ 5 mW | 4.12 | – | – | met |
+| `servo_lock` | ≤ 5 us | 0.17 | 0.33 | 0.12 | met |
+| `bias_loop` | ≥ 45 deg | 65.2 | 69.2 | 62.6 | met |
+| `bias_startup` | ≤ 5 us | 1.17 | 1.93 | 1.03 | met |
+| `model_agreement` | ≤ 50 ps | 11.0 | 18.2 | 12.1 | met (model) |
 | `sequencer_bench` | ≤ 0 | 0 | – | – | met |
 | `sequencer_cases` | ≥ 6 | 16 | – | – | met |
 | `sequencer_reset` | ≤ 0 | 0 | – | – | met |
@@ -49,7 +49,7 @@ The tables below give the worst figure of each row at each corner from the CI ru
 | `flow_hold` | ≥ 0 ns | 0.20 | – | – | met |
 | `flow_violations` | ≤ 0 | 0 | – | – | met |
 | `seed_race` | ≥ 1 | 1 | 1 | 1 | met |
-| `servo_ripple` | ≤ 0.2 % | 0.168 | 0.195 | 0.120 | met |
+| `servo_ripple` | ≤ 0.2 % | 0.049 | 0.060 | 0.060 | met |
 | `sync_restart` | ≥ 1 | 1 | 1 | 1 | met |
 
 The four planted faults are caught: `load_not_held_by_reset` (the sync block's load hold tied low) by `seed_race`, `lane_trim_output_loaded` (60 fF in place of the trim output's wire estimate) by `model_agreement`, `reseed_on_one_bad_word` (the sequencer reseeds after one bad word) by `sequencer_bench`, and `ring_input_from_own_stage` (a layout slip in the core) by LVS.
@@ -58,8 +58,8 @@ The drawn core (`signoff/tqp_core.toml`, same CI run) signs off with `SIGNOFF PA
 
 | Corner | `core_function` | p0 to p1 (ps) | p1 to p2 (ps) | p2 to p3 (ps) | p3 to p0 (ps) |
 |---|---|---|---|---|---|
-| tt | 1 | 1250.034 | 1249.960 | 1249.951 | 1250.084 |
-| slow_cold | 1 | 1249.832 | 1250.146 | 1249.654 | 1250.251 |
+| tt | 1 | 1250.032 | 1249.961 | 1249.951 | 1250.084 |
+| slow_cold | 1 | 1249.895 | 1250.113 | 1249.667 | 1250.248 |
 | fast_hot | 1 | 1249.994 | 1250.019 | 1249.940 | 1250.072 |
 
 The four paths match within 0.13 ps at tt, against 0.2 ps asked of the drawing.
@@ -112,28 +112,28 @@ The `skew` bench trims as production does, from mid-scale at its corner, and the
 
 ## CPU time
 
-CPU minutes are the summed run times of the single-threaded runs of each bench in the CI run of commit 229229b, taken from the file times of each run folder, on 8 cores shared by all runs, so a run that waited for memory or cache reads long. Plan is the budget of the plan. `make test` took 33 min 9 s of wall time on 8 cores, netlisting, the core's layout, the sequencer's compilation, the project's tests and both configurations included, which is over the 30 minutes aimed at. A `skew` run took 73 to 199 s of ngspice CPU and a `drift` run 274 to 396 s, as the command benches print: `drift` is over the plan's 4 CPU minutes a run and its 9 runs over the plan's 35 minutes, since the options were tightened for edge accuracy (reltol 1e-4 and a 10 ps step, `runs/mismatch`) and the core is extracted. `servo` runs one lane on the slope line and locks from each rail over 1.2 and 2.5 us, which is why it exceeds its plan. `phases` runs the sequencer through d_cosim from reset, and seeds the ring only after 56 ns.
+CPU minutes are the summed run times of the single-threaded runs of each bench in the CI run of commit 10d9abe, as `make cpu` takes them from the file times of each run folder, on 8 cores shared by all runs, so a run that waited for a core, memory or cache reads long. Both configurations ran side by side. Plan is the budget of the plan. `make test` took 56 min 34 s of wall time on 8 cores, netlisting, the core's layout, the sequencer's compilation, the project's tests and both configurations included, which is over the 30 minutes aimed at, and its 413 CPU minutes need at least 207 minutes on 2 cores, over the 110 aimed at. A `skew` run took 185 to 459 s of ngspice CPU, a `drift` run 648 to 873 s and the `power` run 311 s, as the command benches print: `drift` is over the plan's 4 CPU minutes a run and its 9 runs over the plan's 35 minutes, since the options were tightened for edge accuracy (reltol 1e-4 and a 10 ps step, `runs/mismatch`) and the core is extracted. `servo` runs one lane on the slope line and locks from each rail in a run of 0.6 us each, which is why it exceeds its plan. `phases` runs the sequencer through d_cosim from reset, and seeds the ring only after 56 ns. A planted fault's row counts the bench runs of its signoff run, and the LVS fault, which has none, that whole run; `make cpu` also prints the whole run of each simulated fault, which holds its bench runs and is not added here.
 
 | Bench | Runs | CPU minutes | Plan |
 |---|---|---|---|
-| `phases` | 3 | 11.8 | 5 |
-| `seed_race` | 3 | 4.4 | – |
-| `duty` | 3 | 10.8 | 8 |
-| `servo` | 3 | 29.6 | 5 |
-| `trim_step` | 15 | 18.0 | 8 |
-| `skew` | 15 | 38.5 | 45 |
-| `drift` | 9 | 50.1 | 35 |
-| `jitter` | 3 | 2.9 | 3 |
-| `power` | 1 | 3.1 | 2 |
-| `model` | 3 | 8.0 | 9 |
-| `sequencer` | 1 | 0.0 | 9 (with flow) |
-| `flow` | 1 | 2.0 | 9 (with sequencer) |
-| `sync_restart` | 3 | 3.9 | – |
-| `startup` | 3 | 0.6 | 3 (with bias_loop) |
-| `bias_loop` | 3 | 0.4 | 3 (with startup) |
-| `core` (drawn core) | 3 | 4.2 | – |
-| all benches | | 188.3 | 150 |
-| fault `lane_trim_output_loaded` (`model`) | 3 | 7.8 | 15 (four faults) |
-| fault `load_not_held_by_reset` (`seed_race`) | 3 | 3.5 | |
+| `phases` | 3 | 21.6 | 5 |
+| `seed_race` | 3 | 7.6 | – |
+| `duty` | 3 | 33.9 | 8 |
+| `servo` | 3 | 34.4 | 5 |
+| `trim_step` | 15 | 38.9 | 8 |
+| `skew` | 15 | 85.4 | 45 |
+| `drift` | 9 | 112.5 | 35 |
+| `jitter` | 3 | 5.4 | 3 |
+| `power` | 1 | 5.2 | 2 |
+| `model` | 3 | 17.7 | 9 |
+| `sequencer` | 1 | 0.1 | 9 (with flow) |
+| `flow` | 1 | 5.0 | 9 (with sequencer) |
+| `sync_restart` | 3 | 7.2 | – |
+| `startup` | 3 | 3.4 | 3 (with bias_loop) |
+| `bias_loop` | 3 | 0.8 | 3 (with startup) |
+| `core` (drawn core) | 3 | 17.1 | – |
+| all benches | | 396.2 | 150 |
+| fault `lane_trim_output_loaded` (`model`) | 3 | 11.6 | 15 (four faults) |
+| fault `load_not_held_by_reset` (`seed_race`) | 3 | 5.5 | |
 | fault `reseed_on_one_bad_word` (`sequencer`) | 1 | 0.1 | |
 | fault `ring_input_from_own_stage` (LVS) | 1 | 0.1 | |
